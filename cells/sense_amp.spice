@@ -11,10 +11,18 @@ xiso_b_p2 iso_b sae_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u            $ turns the
 xiso_b_n1 iso_b samp iso_b_stack vss sg13_lv_nmos w=0.3u l=0.13u     $ samp leads sae by ns, minimum drive
 xiso_b_n2 iso_b_stack sae_b foot vss sg13_lv_nmos w=0.3u l=0.13u     $ as above
 
+* iso_done, high only once iso_b is close to vdd: two inverters, the first with a high threshold.
+* Taken straight from iso_b, the tail came on while the isolation still conducted, and at fs_hot
+* the stiff vref then held latch_ref up while rbl sagged, so a stored 1 could latch as 0.
+xiso_n_p iso_n iso_b vdd vdd sg13_lv_pmos w=0.5u l=0.18u             $ strong against xiso_n_n for a high threshold; off in idle, 0.18 um cuts its leakage
+xiso_n_n iso_n iso_b vss vss sg13_lv_nmos w=0.15u l=0.13u            $ weak, so that iso_n falls only once iso_b is near vdd
+xiso_done_p iso_done iso_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ on in idle
+xiso_done_n iso_done iso_n foot vss sg13_lv_nmos w=0.3u l=0.13u      $ off over the foot in idle
+
 * fire_b, low once sae is high and the isolation is off
 xfire_b_p1 fire_b sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u            $ resets fire_b when sae falls, light load
-xfire_b_p2 fire_b iso_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u          $ as above
-xfire_b_n1 fire_b iso_b fire_b_stack vss sg13_lv_nmos w=1u l=0.13u   $ drives the output header and the tail driver
+xfire_b_p2 fire_b iso_done vdd vdd sg13_lv_pmos w=0.3u l=0.13u       $ as above
+xfire_b_n1 fire_b iso_done fire_b_stack vss sg13_lv_nmos w=1u l=0.13u  $ drives the output header and the tail driver
 xfire_b_n2 fire_b_stack sae foot vss sg13_lv_nmos w=1u l=0.13u       $ as above, keeps two devices off in idle
 
 * foot
@@ -42,7 +50,7 @@ xhead_b_n2 head_b_stack sae foot vss sg13_lv_nmos w=0.3u l=0.13u     $ as above
 
 * input isolation
 xiso_rbl rbl iso_b latch_rbl vdd sg13_lv_pmos w=0.3u l=0.25u         $ small gate: its channel charge kicks rbl down as it turns on, and vref far less
-xiso_ref vref iso_b latch_ref vdd sg13_lv_pmos w=0.3u l=0.25u        $ as above, about 1.5 nA of idle leakage across the 150 mV to vref at ff_hot
+xiso_ref vref iso_b latch_ref vdd sg13_lv_pmos w=0.3u l=0.25u        $ the same size as xiso_rbl, so that both latch inputs see the same kick
 
 * latch node precharge, on only while samp and tail_on are both low
 xpre_rbl_1 pre_rbl samp vdd vdd sg13_lv_pmos w=0.3u l=0.13u          $ on in idle only, resets the node in 1.3 ns at ss_cold

@@ -48,7 +48,7 @@ def array():
         lines.append(f"xrep_{col} rep_wwl rep_rwl rep_bl{col} rep_blb{col} rep_rbl{col} vdd vgnd vss lector_cell")
     lines += ["", "* retention footer",
               "xfoot vgnd foot vss vss sg13_lv_nmos w=10u l=0.13u ng=10   $ 16 reads at once lift vgnd by about 20 mV, off it leaks about 70 nA at ff_hot",
-              f"xclamp vgnd vgnd vss vss sg13_lv_nmos w={CLAMP_W_UM}u l=0.5u ng={CLAMP_FINGERS}   $ diode clamp, a long device for its lower threshold on this kit, holds vgnd near 0.16 V at sf_cold",
+              f"xclamp vgnd vgnd vss vss sg13_lv_nmos w={CLAMP_W_UM}u l=0.5u ng={CLAMP_FINGERS}   $ diode clamp: vgnd settles at 0.22 V at sf_cold, against 0.33 V with a 2/0.13 um clamp (footed_ground bench)",
               "", "* estimated wire loads"]
     for col in range(BITS):
         for name in ("bl", "blb", "rbl"):

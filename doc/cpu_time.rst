@@ -19,4 +19,51 @@ over the 12 CPU-minute budget before it had finished a tenth of its cycles.
 Cuts
 ----
 
-CUTS_TEXT
+The function bench was cut before any other bench was written:
+
+- ``.option klu``: the KLU solver took about half the time of the default
+  solver on the whole macro (a 140 ns run at tt: operating point 73 s,
+  transient 79 s, 381 time points, 2,116 Newton iterations, about 34 ms an
+  iteration, 91% of it in the device models).
+- A print step of 1 ns in place of 20 ps, and only the measured nodes saved
+  (dout, vdda, vref, pre_b and the 32 word lines).
+- A 12.5 ns clock in this bench alone (80 MHz against the 50 MHz of the
+  specification), so that the 73 cycles of the program (power-up, the
+  checkerboard and its inverse written and read on all 16 words, a single-one
+  and a single-zero word) take 925 ns in place of 1,480 ns.
+- No settle beyond the four reset cycles, which the reset synchroniser needs,
+  and one idle cycle after the last read.
+
+Runs now
+--------
+
+With the kit's psp103.osdi the whole-macro transients still stop on a too
+small time step (doc/failures/psp103-newton-runaway.md):
+``signoff sim signoff/leoretain.toml function --corner tt`` stopped at 64.6 ns
+and the supply_current bench at 120.8 ns.
+
+With the Newton-limited build of the same model (``make -C owncheck``, the
+schematic at tt, one thread):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - CPU time
+   * - function, tt
+     - 925 ns, 73 cycles
+     - 1,824 s (30.4 minutes)
+   * - supply_current, tt
+     - 360 ns, 17 cycles
+     - 436 s (7.3 minutes)
+
+The function run is still over the 12 CPU-minute budget, by 2.5 times. Its
+time per simulated nanosecond, about 2 s, is set by the Newton iterations at
+each clock edge, so a still faster clock would cut it only in proportion to
+the cycles, and the bench cannot lose cycles without losing words of the
+checkerboard. The next cuts are fewer flip-flops switching in the logic at
+each edge and a behavioural stand-in for the logic in this bench alone; both
+wait for the logic bench. CI runs the function bench in the background while
+the other benches run.
+

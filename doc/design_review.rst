@@ -29,7 +29,7 @@ of the plan and the specification.
        from the measured off-current table.
      - ``make -C characterization`` (doc/offcurrent.rst); retention row;
        footed_ground row at every corner.
-     - Fixed. Retention 0.818 uA at ff_hot against 2 uA (schematic, retention bench). Footed ground: see S1.
+     - Fixed. Retention 0.871 uA at ff_hot against 2 uA (schematic, ``signoff sim signoff/leoretain.toml retention --corner ff_hot``). Footed ground: see S1.
    * - R2
      - ff_hot. Periphery leaks 3 to 9 times its share: sense-amplifier
        tails, word-line pull-ups and write drivers with one data device
@@ -40,7 +40,7 @@ of the plan and the specification.
        low outside writes; stacked word-line pull-ups with long devices on
        the write line.
      - retention bench prints each block's share.
-     - Fixed. Shares at ff_hot (retention bench, schematic): word-line drivers 134 nA, write drivers 15 nA, sense amplifiers 96 nA, array with precharge 573 nA.
+     - Fixed. Shares at ff_hot (retention bench, schematic, state 0): word-line drivers 134 nA, write drivers 15 nA, sense amplifiers 147 nA, array with precharge 576 nA.
    * - R3
      - ff_hot, the inverter whose output is high. The NMOS LCT follows, so
        the off pull-down still sees about 1.1 V. LECTOR saves only DIBL.
@@ -64,7 +64,7 @@ of the plan and the specification.
        inside sense_amp.
      - function bench writes and reads a single-one and a single-zero word
        and prints the largest vref excursion.
-     - Open until the function bench runs: the single-one and single-zero words and the vref excursion are in the deck. A related kick of the isolation devices on rbl was found and fixed (doc/failures/sense-amp-isolation-kick.md).
+     - Fixed at tt. The function bench by hand with the Newton-limited model (``make -C owncheck function_tt``, schematic) read 32 of 32 bits of the single-one and single-zero words, with a largest vref excursion of 9.9 mV. The sign-off's own run of the bench stops on the kit's model and is a 'tool:' row on signoff/pending. A related kick of the isolation devices on rbl was found and fixed (doc/failures/sense-amp-isolation-kick.md).
    * - R6
      - ss_cold, end of a write. Precharge returns while the word line is
        still falling and the equaliser shorts bl to blb through open access
@@ -75,7 +75,7 @@ of the plan and the specification.
        far end.
      - function bench prints the least gap, held above zero by the
        wl_precharge_gap row.
-     - Open until the function bench runs: the gap is printed and held by the wl_precharge_gap row.
+     - Fixed at tt, with little margin: the least gap was 0.085 ns in the function bench by hand with the Newton-limited model (schematic). The wl_precharge_gap row is a 'tool:' row on signoff/pending for the same reason as R5.
    * - R7
      - Reset leaves dout and other registers unknown; a release while clk
        is high raises a word line mid-phase.
@@ -107,16 +107,16 @@ of the plan and the specification.
      - medium
      - Timed first, then cut.
      - doc/cpu_time.rst; CI prints each bench's CPU time.
-     - Open. The whole-macro function run stops with a too small time step during the first writes (doc/cpu_time.rst, doc/failures/floating-replica-bitlines.md).
+     - Open. Cut to 925 ns of simulated time, the function run takes 30.4 CPU-minutes at tt with the Newton-limited model, 2.5 times the budget; with the kit's model it stops on a too small time step (doc/cpu_time.rst, doc/failures/psp103-newton-runaway.md).
    * - S1
      - sf corner, 1.08 V, ret high for hours. Off PMOS pull-ups feed the
        footed ground and only the off footer drains it, so the ground can
        rise far past 0.25 V while every row passes.
      - high
      - A diode-connected NMOS clamp (4/0.5 um) across the footer. The footed_ground bench takes the settled ground from the operating point at every corner and releases the cells to check that they hold.
-     - retention bench at every corner: footed_ground and
-       retention_readback rows.
-     - Held for the plan (the ground rose to 0.33 V at sf_cold with a 2 um clamp). Fixed with the long clamp; figures in the footed_ground row. Readback after retention runs at ff_hot only.
+     - footed_ground bench at every corner (footed_ground row);
+       retention bench readback at ff_hot (retention_readback row).
+     - Held for the plan: with the footer alone the ground went to 1.18 V at ff_hot, and with a first 2/0.13 um clamp to 0.333 V at sf_cold. Fixed with the 4/0.5 um clamp: at most 0.216 V, at sf_cold, in the footed_ground bench (schematic). Readback after retention runs at ff_hot only, and the other corners are on signoff/pending.
    * - S2
      - Read a word, then raise ret. Latch nodes float and bias the 32
        output inverters on.
@@ -132,6 +132,6 @@ of the plan and the specification.
      - ret is not taken as a level by the access path. The footer opens
        from the level of ret only once clk, the access and the replica word
        lines are low; clk must stop low in retention.
-     - Icarus sequence check of the logic (scratch, not committed yet);
+     - Icarus sequence check of the logic (not built yet);
        retention bench raises ret after a read with the clock stopped low.
      - Fixed in the logic. The retention bench raises ret 1 ns after the edge that accepts a read and checks that dout holds the read word through retention (retention_readback row). The Icarus sequence check is not built yet.

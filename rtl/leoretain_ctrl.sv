@@ -46,6 +46,9 @@ module leoretain_ctrl (
   logic        write_go;
   logic        read_go;
   logic        precharge_off;
+  logic        pre_ready;
+  logic        replica_up;
+  logic        replica_held;
   logic        footer_on;
   logic [SenseDelayCells:0] sense_delay;
   logic        clk_n;
@@ -91,10 +94,17 @@ module leoretain_ctrl (
   // it one gate earlier than either flop can switch.
   assign active = (start_toggle ^ end_toggle) & reset_n;
 
-  // phase sequencer
-  assign precharge_off = active | rep_wwl | rep_rwl;
-  assign write_go      = active & we_q & pre_fb;
-  assign read_go       = active & ~we_q & pre_fb;
+  // phase sequencer. pre_fb crosses the gate's threshold while pre_b is still
+  // rising, and the replica lines cross it before the word lines are fully
+  // low, so one kit delay cell on each side keeps the precharge and the word
+  // lines apart by a gate delay.
+  (* keep *) sg13g2_dlygate4sd3_1 u_pre_ready (.A(pre_fb), .X(pre_ready));
+  assign replica_up = rep_wwl | rep_rwl;
+  (* keep *) sg13g2_dlygate4sd3_1 u_replica_hold (.A(replica_up), .X(replica_held));
+
+  assign precharge_off = active | replica_up | replica_held;
+  assign write_go      = active & we_q & pre_ready;
+  assign read_go       = active & ~we_q & pre_ready;
 
   // row decoder and column controls
   always_comb begin

@@ -26,7 +26,13 @@ leoretain is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on domain
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (there is no layout yet). "CI" marks a figure of the `signoff run signoff/leoretain.toml` inside `.ci/run` on a clean clone; "by hand" marks the own check with the Newton-limited model (owncheck/), which stands in for the rows that the sign-off cannot finish (doc/failures/psp103-newton-runaway.md).
+
+| Row | Limit | Corner | Figure | Status | Run |
+|---|---|---|---|---|---|
+RESULTS_ROWS
+
+What is not met or not built is listed, with its reason, in signoff/pending.
 
 ## Ports
 
@@ -43,17 +49,19 @@ RESULTS_TABLE
 
 ## Getting started
 
-The project needs ngspice 45 with the kit's OSDI models, Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine. signoff is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with the kit's OSDI models, OpenVAF, Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine. signoff is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 The main job, the whole macro writing and reading a checkerboard and its inverse at typical and printing the bits read back:
 
     make function
 
+With the kit's own PSP103 build, ngspice stops every whole-macro transient on a too small time step (doc/failures/psp103-newton-runaway.md), so `signoff run` cannot judge the function and supply_current rows; they stand on signoff/pending under 'tool:' rows. `make function` runs the same function deck by hand at tt with a Newton-limited build of the same PSP103 source (owncheck/), and prints bits_correct, single_bits_correct, wl_pre_gap_ns and vref_excursion_mv against the rows. It takes about 30 CPU-minutes.
+
 The tests, the extractor's pytest cases and then `signoff run signoff/leoretain.toml` over every corner:
 
     make test
 
-`.ci/run` installs what it uses, builds everything from source, runs `make test`, prints the CPU time of each bench run and signoff/pending, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
+`.ci/run` installs what it uses, builds everything from source, runs `make test` and, alongside it, the own checks of the function and supply_current benches at tt (`make -C owncheck`), prints the CPU time of each bench run and signoff/pending, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN and the own checks pass.
 
 ## Layout of the repository
 
@@ -65,5 +73,6 @@ The tests, the extractor's pytest cases and then `signoff run signoff/leoretain.
 | benches/ | ngspice decks, one per row, and stimulus.py with its generated stimuli |
 | analysis/butterfly.py | Hold noise margin from the butterfly curves |
 | characterization/ | Off-current sweep and LECTOR size sweep (make targets) |
+| owncheck/ | Newton-limiting patch for the kit's PSP103 source and the by-hand runs of the whole-macro benches that stand in for the 'tool:' rows |
 | signoff/ | Configuration, the locked limits and the pending list |
 | doc/ | Design review table, off-current table, CPU times, design failures |
