@@ -70,7 +70,7 @@ if reads_high * reads_low > 0
 else
   echo "error: the decision did not flip between -100 and +100 mV"
 end
-quit
 rusage time
+quit
 .endc
 .end

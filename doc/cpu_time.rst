@@ -42,8 +42,8 @@ small time step (doc/failures/psp103-newton-runaway.md):
 ``signoff sim signoff/leoretain.toml function --corner tt`` stopped at 64.6 ns
 and the supply_current bench at 120.8 ns.
 
-With the Newton-limited build of the same model (``make -C owncheck``, the
-schematic at tt, one thread):
+With the Newton-limited build of the same model (``owncheck/run_bench.py``,
+the schematic, one thread each; up to seven runs shared the 8 cores):
 
 .. list-table::
    :header-rows: 1
@@ -51,14 +51,28 @@ schematic at tt, one thread):
    * - Run
      - Simulated
      - CPU time
-   * - function, tt
+   * - function, tt, before the last two fixes
      - 925 ns, 73 cycles
      - 1,824 s (30.4 minutes)
-   * - supply_current, tt
+   * - function, tt, as built
+     - 925 ns, 73 cycles
+     - 2,177 s (36.3 minutes)
+   * - function, ss_cold, ff_hot, sf_cold, fs_hot, as built
+     - 925 ns, 73 cycles
+     - 2,562, 2,300, 2,580 and 2,188 s
+   * - function, tt, as built, in a CI run beside the sign-off
+     - 925 ns, 73 cycles
+     - 2,650 s (44.2 minutes)
+   * - supply_current, tt, before the last two fixes
      - 360 ns, 17 cycles
      - 436 s (7.3 minutes)
+   * - supply_current, tt, as built, in a CI run beside the sign-off
+     - 360 ns, 17 cycles
+     - 753 s (12.5 minutes)
 
-The function run is still over the 12 CPU-minute budget, by 2.5 times. Its
+CI prints the CPU time of its own runs.
+
+The function run is still over the 12 CPU-minute budget, by 2.5 to 3.7 times, and it sets the wall time of CI (45 minutes in the first CI run on a clean clone, against the 30 aimed at). Its
 time per simulated nanosecond, about 2 s, is set by the Newton iterations at
 each clock edge, so a still faster clock would cut it only in proportion to
 the cycles, and the bench cannot lose cycles without losing words of the
@@ -67,3 +81,11 @@ each edge and a behavioural stand-in for the logic in this bench alone; both
 wait for the logic bench. CI runs the function bench in the background while
 the other benches run.
 
+A tighter time step would make the bench more exact and slower. The sense
+latch decides within one time step of about 0.26 ns at the default trtol, and
+a 340 ns run at fs_hot took 1.7 times the CPU time with ``.option trtol=1``
+(doc/failures/sense-amp-tail-before-isolation-off.md). The bench keeps the
+default. The sense amplifier now starts its tail only once the isolation is
+off, so that the latch starts from the input difference alone rather than from
+a race between tail and isolation; the corners have not been rerun with the
+tighter step.

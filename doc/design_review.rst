@@ -64,7 +64,7 @@ of the plan and the specification.
        inside sense_amp.
      - function bench writes and reads a single-one and a single-zero word
        and prints the largest vref excursion.
-     - Fixed at tt. The function bench by hand with the Newton-limited model (``make -C owncheck function_tt``, schematic) read 32 of 32 bits of the single-one and single-zero words, with a largest vref excursion of 9.9 mV. The sign-off's own run of the bench stops on the kit's model and is a 'tool:' row on signoff/pending. A related kick of the isolation devices on rbl was found and fixed (doc/failures/sense-amp-isolation-kick.md).
+     - Fixed. The function bench by hand with the Newton-limited model (``owncheck/run_bench.py function CORNER``, schematic) read 32 of 32 bits of the single-one and single-zero words at every corner. The largest vref excursion was 8.5 mV at tt and 23.5 mV at ff_hot, against 6.7 to 7.3 mV at the other corners. The sign-off's own run of the bench stops on the kit's model and is a 'tool:' row on signoff/pending. Two related faults were found and fixed: a kick of the isolation devices on rbl (doc/failures/sense-amp-isolation-kick.md), and the tail turning on while the isolation still conducted, which read a word of ones as zeros at fs_hot (doc/failures/sense-amp-tail-before-isolation-off.md).
    * - R6
      - ss_cold, end of a write. Precharge returns while the word line is
        still falling and the equaliser shorts bl to blb through open access
@@ -75,7 +75,7 @@ of the plan and the specification.
        far end.
      - function bench prints the least gap, held above zero by the
        wl_precharge_gap row.
-     - Fixed at tt, with little margin: the least gap was 0.085 ns in the function bench by hand with the Newton-limited model (schematic). The wl_precharge_gap row is a 'tool:' row on signoff/pending for the same reason as R5.
+     - Fixed. The first gap was 0.0023 to 0.117 ns across the corners; one kit delay cell on each side now keeps it at 0.423 ns (ff_hot) or more, in the function bench by hand at every corner (schematic, doc/failures/wl-precharge-gap-thin.md). The wl_precharge_gap row is a 'tool:' row on signoff/pending for the same reason as R5.
    * - R7
      - Reset leaves dout and other registers unknown; a release while clk
        is high raises a word line mid-phase.
@@ -107,7 +107,7 @@ of the plan and the specification.
      - medium
      - Timed first, then cut.
      - doc/cpu_time.rst; CI prints each bench's CPU time.
-     - Open. Cut to 925 ns of simulated time, the function run takes 30.4 CPU-minutes at tt with the Newton-limited model, 2.5 times the budget; with the kit's model it stops on a too small time step (doc/cpu_time.rst, doc/failures/psp103-newton-runaway.md).
+     - Open. Cut to 925 ns of simulated time, the function run takes 30 to 44 CPU-minutes at tt with the Newton-limited model, 2.5 to 3.7 times the budget; with the kit's model it stops on a too small time step (doc/cpu_time.rst, doc/failures/psp103-newton-runaway.md).
    * - S1
      - sf corner, 1.08 V, ret high for hours. Off PMOS pull-ups feed the
        footed ground and only the off footer drains it, so the ground can

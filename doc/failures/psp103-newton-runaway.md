@@ -1,6 +1,6 @@
 # The whole-macro transients stop on a too small time step
 
-Every whole-macro transient with switching accesses stops with "timestep too small" at a point that moves from run to run. The first function runs at tt stopped between 52 and 382 ns, during the first writes. With the design as it stands, `signoff sim signoff/leoretain.toml function --corner tt` stopped at 64.6 ns (trouble with node "ret") and `signoff sim signoff/leoretain.toml supply_current --corner tt` at 120.8 ns (trouble with node "clk"). The node that ngspice names is only the first node of the matrix, a stimulus source.
+Every whole-macro transient with switching accesses stops with "timestep too small" at a point that moves from run to run. The first function runs at tt stopped between 52 and 382 ns, during the first writes. With the design as it stands, `signoff sim signoff/leoretain.toml function --corner tt` stopped at 64.6 ns (trouble with node "ret") and `signoff sim signoff/leoretain.toml supply_current --corner tt` at 120.8 ns (trouble with node "clk"). In the CI run of the finished design the two stopped at 77.7 and 142.7 ns, and the function bench stopped between 65.9 and 89.7 ns at the other corners. The node that ngspice names is only the first node of the matrix, a stimulus source.
 
 What did not fix it: every change to the run moved the failure point and none removed it. We tried a finer print step, reltol, trtol 14 and 20, abstol, vntol, gmin, rshunt, tmax, gear against trapezoidal integration, a faster clock, a stronger bench clock driver, small capacitors on the write driver's stack nodes, a reordered or shared write-driver stack, and the replica row's bitline nets tied to the precharge. An earlier version of this note put the failure on those floating replica bitlines and fixed it with gmin; a longer run failed with that fix in place, so it was withdrawn, and the decks now set only `.option klu`.
 
