@@ -60,19 +60,19 @@ the schematic, one thread each; up to seven runs shared the 8 cores):
    * - function, ss_cold, ff_hot, sf_cold, fs_hot, as built
      - 925 ns, 73 cycles
      - 2,562, 2,300, 2,580 and 2,188 s
-   * - function, tt, as built, in a CI run beside the sign-off
+   * - function, tt, as built, in two CI runs beside the sign-off
      - 925 ns, 73 cycles
-     - 2,650 s (44.2 minutes)
+     - 2,650 and 2,381 s (44.2 and 39.7 minutes)
    * - supply_current, tt, before the last two fixes
      - 360 ns, 17 cycles
      - 436 s (7.3 minutes)
-   * - supply_current, tt, as built, in a CI run beside the sign-off
+   * - supply_current, tt, as built, in two CI runs beside the sign-off
      - 360 ns, 17 cycles
-     - 753 s (12.5 minutes)
+     - 753 and 620 s (12.5 and 10.3 minutes)
 
 CI prints the CPU time of its own runs.
 
-The function run is still over the 12 CPU-minute budget, by 2.5 to 3.7 times, and it sets the wall time of CI (45 minutes in the first CI run on a clean clone, against the 30 aimed at). Its
+The function run is still over the 12 CPU-minute budget, by 2.5 to 3.7 times, and it sets the wall time of CI (45 and 40 minutes in two CI runs on a clean clone, against the 30 aimed at). Its
 time per simulated nanosecond, about 2 s, is set by the Newton iterations at
 each clock edge, so a still faster clock would cut it only in proportion to
 the cycles, and the bench cannot lose cycles without losing words of the

@@ -49,7 +49,7 @@ Every figure is from the schematic (there is no layout yet). "CI" marks a figure
 | single_word_bits (project) | at least 32 bits | each | 32 at every corner | pending, 'tool:' row; met by hand | by hand |
 | sa_offset_mean (project), mean of 50 samples | within 10 mV | tt | -1.42 mV | met | CI |
 
-"CI" is the run of `.ci/run` on a clean clone on 2026-12-25. The by-hand corner runs are the own check at each corner after the last design change, on the same day. The footed_ground bench's operating point converged only through ngspice's transient fallback, which signoff notes; the bench then releases the cells for 20 ns and checks that every latch kept its state.
+"CI" is the run of `.ci/run` on a clean clone on 2026-12-25 (two runs gave the same figures; the second took 40 minutes of wall time). The by-hand corner runs are the own check at each corner after the last design change, on the same day. The footed_ground bench's operating point converged only through ngspice's transient fallback, which signoff notes; the bench then releases the cells for 20 ns and checks that every latch kept its state.
 
 What is not met or not built is listed, with its reason, in signoff/pending.
 
