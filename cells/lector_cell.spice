@@ -10,14 +10,14 @@ xln_l q x1_l x2_l sub sg13_lv_nmos w=0.3u l=0.13u     $ NMOS LCT, as wide as the
 xpd_l x2_l qb vss sub sg13_lv_nmos w=0.3u l=0.13u     $ 0.3 um leaks as little as 0.15 um (narrow-width effect) and drives twice as hard
 
 * right inverter, drives qb from q
-xpu_r x1_r q vdd vdd sg13_lv_pmos w=0.15u l=1.0u
-xlp_r qb x2_r x1_r vdd sg13_lv_pmos w=0.15u l=0.13u
-xln_r qb x1_r x2_r sub sg13_lv_nmos w=0.3u l=0.13u
-xpd_r x2_r q vss sub sg13_lv_nmos w=0.3u l=0.13u
+xpu_r x1_r q vdd vdd sg13_lv_pmos w=0.15u l=1.0u   $ mirror of the left half
+xlp_r qb x2_r x1_r vdd sg13_lv_pmos w=0.15u l=0.13u   $ mirror of the left half
+xln_r qb x1_r x2_r sub sg13_lv_nmos w=0.3u l=0.13u   $ mirror of the left half
+xpd_r x2_r q vss sub sg13_lv_nmos w=0.3u l=0.13u   $ mirror of the left half
 
 * write port
 xaw_l bl wwl q sub sg13_lv_nmos w=0.3u l=0.13u        $ overpowers the long pull-up and its LCT by far
-xaw_r blb wwl qb sub sg13_lv_nmos w=0.3u l=0.13u
+xaw_r blb wwl qb sub sg13_lv_nmos w=0.3u l=0.13u   $ mirror of the left half
 
 * read port, rbl falls when q is 0
 xar rbl rwl rx sub sg13_lv_nmos w=0.3u l=0.13u        $ read access, sized with the data device for 1 ns rbl development at ss_cold
