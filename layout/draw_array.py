@@ -150,36 +150,38 @@ ACCESS_Y = 0.27      # keeps the bitline via clear of the vgnd rail
 
 
 class Floorplan:
-    def __init__(self, read_port=True):
-        self.n_stack = stack(None, ["pull_down", "lct_n"], STRIP_X, BOTTOM)
+    def __init__(self, lector=True):
+        self.lector = lector
+        self.n_roles = ["pull_down", "lct_n"] if lector else ["pull_down"]
+        self.p_roles = ["lct_p", "pull_up"] if lector else ["pull_up"]
+        self.n_stack = stack(None, self.n_roles, STRIP_X, BOTTOM)
+        self.access = Device("write_access", ACCESS_X, ACCESS_Y)
         well_gap = 0.62  # n-well space to N+ plus n-well enclosure of P+
-        self.p_bottom = snap(self.n_stack[-1].activ.top + well_gap)
-        self.p_stack = stack(None, ["lct_p", "pull_up"], STRIP_X, self.p_bottom)
+        self.p_bottom = snap(max(self.n_stack[-1].activ.top, self.access.activ.top) + well_gap)
+        self.p_stack = stack(None, self.p_roles, STRIP_X, self.p_bottom)
         self.height = snap(max(one.activ.top for one in self.p_stack) + 0.105)
         self.strip_right = max(one.activ.right for one in self.n_stack + self.p_stack)
         if self.strip_right - STRIP_X > 0.305:
             raise SystemExit("the inverter strip is planned for devices up to 0.3 um wide")
-        self.access = Device("write_access", ACCESS_X, ACCESS_Y)
-        self.qb_route = snap(self.p_stack[0].contacts[0].center().y - 0.05)
+        self.qb_route = snap(min(self.p_stack[0].contacts[0].center().y - 0.05, self.p_stack[-1].gates[0].bottom - 0.33))
         self.q_route = snap(self.qb_route - PAIR)
         self.loop = STRIP_X + 0.935
         self.read_x = STRIP_X + 1.425
-        self.read = stack(None, ["read_data", "read_access"], self.read_x, BOTTOM) if read_port else []
-        self.centre = STRIP_X + (1.72 if read_port else 1.17)
+        self.read = stack(None, ["read_data", "read_access"], self.read_x, BOTTOM) if lector else []
+        self.centre = STRIP_X + (1.72 if lector else 1.3)
         self.width = snap(2 * self.centre)
         self.wwl = snap(self.access.gates[0].center().y)
-        self.rwl = snap(self.read[1].gates[0].center().y + 0.1) if read_port else None
+        self.rwl = snap(self.read[1].gates[0].center().y + 0.1) if lector else None
 
 
 def half(plan, name):
     """One inverter with its write access device, drawn as the left half of the cell."""
     cell = layout.create_cell(name)
-    n_stack = stack(cell, ["pull_down", "lct_n"], STRIP_X, BOTTOM)
-    p_stack = stack(cell, ["lct_p", "pull_up"], STRIP_X, plan.p_bottom)
-    vgnd, x2, q_low = n_stack[0].contacts[0], n_stack[0].contacts[1], n_stack[1].contacts[1]
-    q_high, x1, vdd = p_stack[0].contacts[0], p_stack[0].contacts[1], p_stack[1].contacts[1]
-    pull_down, lct_n = n_stack[0].gates[0], n_stack[1].gates[0]
-    lct_p, pull_up = p_stack[0].gates[0], p_stack[1].gates[0]
+    n_stack = stack(cell, plan.n_roles, STRIP_X, BOTTOM)
+    p_stack = stack(cell, plan.p_roles, STRIP_X, plan.p_bottom)
+    vgnd, q_low = n_stack[0].contacts[0], n_stack[-1].contacts[-1]
+    q_high, vdd = p_stack[0].contacts[0], p_stack[-1].contacts[-1]
+    pull_down, pull_up = n_stack[0].gates[0], p_stack[-1].gates[0]
     left, right = STRIP_X, plan.strip_right
 
     # rails and the drain between the stacks
@@ -187,17 +189,8 @@ def half(plan, name):
     box(cell, METAL[1], left, vdd.center().y, right, plan.height)
     box(cell, METAL[1], left, q_low.center().y, right, max(q_high.top + 0.05, plan.qb_route + 0.155))
 
-    # NMOS LCT gate from x1, on the outer side
-    # the contact sits a little above the gate to keep clear of the access gate
-    poly_contact(cell, left - 0.26, lct_n.center().y + 0.05, along_y=True)
-    box(cell, METAL[1], left - 0.34, lct_n.center().y - 0.08, left - 0.18, x1.top)
-    box(cell, METAL[1], left - 0.34, x1.bottom, left + 0.15, x1.top)
-
-    # PMOS LCT gate from x2, on the inner side
-    box(cell, POLY, lct_p.right, lct_p.bottom, left + 0.5, lct_p.top)
-    poly_contact(cell, left + 0.56, lct_p.center().y, along_y=True)
-    box(cell, METAL[1], left + 0.48, x2.bottom, left + 0.64, lct_p.center().y + 0.13)
-    box(cell, METAL[1], left + 0.15, x2.bottom, left + 0.64, x2.top)
+    if plan.lector:
+        lcts(cell, n_stack, p_stack)
 
     # pull-up and pull-down gates joined by a poly loop on the inner side
     loop = plan.loop
@@ -211,11 +204,30 @@ def half(plan, name):
     box(cell, POLY, ACCESS_X - 0.57, gate.bottom, gate.left, gate.top)
     poly_contact(cell, ACCESS_X - 0.42, gate.center().y)
     via(cell, ACCESS_X - 0.42, gate.center().y, 1, 4, horizontal={2: False, 3: False}, bare=(4,))
-    box(cell, METAL[1], top.center().x - 0.105, top.center().y, top.center().x + 0.105, plan.q_route)
+    box(cell, METAL[1], top.center().x - 0.15, top.center().y, top.center().x + 0.15, plan.q_route)
     return cell
 
 
-def lector_tile(plan, halves, name, replica=False):
+def lcts(cell, n_stack, p_stack):
+    """Gates of the two LECTOR devices, each wired from the node between the other pair."""
+    left = STRIP_X
+    x2, x1 = n_stack[0].contacts[1], p_stack[0].contacts[1]
+    lct_n, lct_p = n_stack[1].gates[0], p_stack[0].gates[0]
+
+    # NMOS LCT gate from x1, on the outer side
+    # the contact sits a little above the gate to keep clear of the access gate
+    poly_contact(cell, left - 0.26, lct_n.center().y + 0.05, along_y=True)
+    box(cell, METAL[1], left - 0.34, lct_n.center().y - 0.08, left - 0.18, x1.top)
+    box(cell, METAL[1], left - 0.34, x1.bottom, left + 0.15, x1.top)
+
+    # PMOS LCT gate from x2, on the inner side
+    box(cell, POLY, lct_p.right, lct_p.bottom, left + 0.5, lct_p.top)
+    poly_contact(cell, left + 0.56, lct_p.center().y, along_y=True)
+    box(cell, METAL[1], left + 0.48, x2.bottom, left + 0.64, lct_p.center().y + 0.13)
+    box(cell, METAL[1], left + 0.15, x2.bottom, left + 0.64, x2.top)
+
+
+def tile(plan, halves, name, replica=False):
     """One bit cell: two mirrored halves, the read port between them and the wiring across.
     The replica row's cells leave the bitline vias off."""
     cell = layout.create_cell(name)
@@ -249,77 +261,99 @@ def lector_tile(plan, halves, name, replica=False):
     # qb from the right strip to the left loop and the blb access device
     y = plan.qb_route
     x = mirrored(access_top_x)
-    box(cell, METAL[1], x - 0.105, plan.q_route, x + 0.105, y)
+    box(cell, METAL[1], x - 0.15, plan.q_route, x + 0.15, y)
     via(cell, x, y, 1, 2, bare=(2,))
     via(cell, mirrored(strip_x), y, 1, 2, bare=(1, 2))
     poly_contact(cell, loop_x, y)
     via(cell, loop_x, y, 1, 2, bare=(2,))
     box(cell, METAL[2], loop_x - 0.15, y - 0.1, x + 0.15, y + 0.1)
 
-    # read port, its data gate straight from the left loop
-    read_data, read_access = stack(cell, ["read_data", "read_access"], plan.read_x, BOTTOM)
-    vgnd, rbl = read_data.contacts[0], read_access.contacts[1]
-    data_gate, access_gate = read_data.gates[0], read_access.gates[0]
-    box(cell, METAL[1], plan.read_x, 0, read_data.activ.right, vgnd.center().y)
-    box(cell, POLY, plan.loop, data_gate.bottom, data_gate.left, data_gate.top)
-    rx = read_data.contacts[1]
-    box(cell, METAL[1], plan.read_x, rx.center().y - 0.155, read_data.activ.right, rx.center().y + 0.155)
-    contact_x = read_access.activ.right + 0.315
-    poly_contact(cell, contact_x, access_gate.center().y)
-    box(cell, METAL[1], contact_x - 0.13, access_gate.center().y - 0.08, plan.read_x + 1.05, access_gate.center().y + 0.08)
-    via(cell, plan.read_x + 0.9, plan.rwl, 1, 4, horizontal={2: False, 3: False}, bare=(4,))
-
-    # word lines
     box(cell, METAL[4], 0, plan.wwl - 0.1, width, plan.wwl + 0.1)
-    box(cell, METAL[4], 0, plan.rwl - 0.1, width, plan.rwl + 0.1)
-
-    # bitline contacts
     if not replica:
         for x in (bitline_x, mirrored(bitline_x)):
             via(cell, x, bitline_y, 1, 3, horizontal={2: False, 3: False}, bare=(1, 3))
             box(cell, METAL[1], x - 0.15, bitline_y - 0.105, x + 0.15, bitline_y + 0.21)
-        via(cell, rbl.center().x, rbl.center().y, 1, 3, bare=(3,))
+    if plan.lector:
+        read_port(plan, cell, replica)
     return cell
+
+
+def read_port(plan, cell, replica):
+    """Read stack between the halves, its data gate straight from the left loop."""
+    read_data, read_access = stack(cell, ["read_data", "read_access"], plan.read_x, BOTTOM)
+    vgnd, rx, rbl = read_data.contacts[0], read_data.contacts[1], read_access.contacts[1]
+    data_gate, access_gate = read_data.gates[0], read_access.gates[0]
+    box(cell, METAL[1], plan.read_x, 0, read_data.activ.right, vgnd.center().y)
+    box(cell, POLY, plan.loop, data_gate.bottom, data_gate.left, data_gate.top)
+    box(cell, METAL[1], plan.read_x, rx.center().y - 0.155, read_data.activ.right, rx.center().y + 0.155)
+
+    contact_x = read_access.activ.right + 0.315
+    poly_contact(cell, contact_x, access_gate.center().y)
+    box(cell, METAL[1], contact_x - 0.13, access_gate.center().y - 0.08, plan.read_x + 1.05, access_gate.center().y + 0.08)
+    via(cell, plan.read_x + 0.9, plan.rwl, 1, 4, horizontal={2: False, 3: False}, bare=(4,))
+    box(cell, METAL[4], 0, plan.rwl - 0.1, plan.width, plan.rwl + 0.1)
+    if not replica:
+        via(cell, rbl.center().x, rbl.center().y, 1, 3, bare=(3,))
 
 
 def bitline_xs(plan):
     bitline = plan.access.contacts[0].center().x
-    rbl = stack(None, ["read_data", "read_access"], plan.read_x, BOTTOM)[1].contacts[1].center().x
-    return {"bl": bitline, "blb": plan.width - bitline, "rbl": rbl}
+    found = {"bl": bitline, "blb": plan.width - bitline}
+    if plan.lector:
+        found["rbl"] = plan.read[1].contacts[1].center().x
+    return found
 
 
-def lector_alone(plan, tile):
-    """lector_cell on its own: one tile, its bitline pieces, labels and a tie strip for the well and the substrate."""
-    cell = layout.create_cell("lector_cell")
-    cell.insert(pya.DCellInstArray(tile.cell_index(), pya.DTrans()))
-    for name, x in bitline_xs(plan).items():
-        box(cell, METAL[3], x - 0.12, 0, x + 0.12, plan.height)
-        label(cell, 3, name, x, plan.height / 2)
-    label(cell, 4, "wwl", plan.width / 2, plan.wwl)
-    label(cell, 4, "rwl", plan.width / 2, plan.rwl)
-    label(cell, 1, "vss", plan.width / 2, 0)
-    label(cell, 1, "vdd", plan.width / 2, plan.height)
-    tie = tie_strip(plan, cell, plan.width)
-    label(cell, 1, "sub", *tie)
+TIE_WIDTH = 1.9
+
+
+def tie(plan, name):
+    """A tie column's piece of one row: substrate tie, n-well tie on the vdd rail, and straps
+    for vss, vgnd and vdd on Metal2 that join the rows."""
+    cell = layout.create_cell(name)
+    height = plan.height
+    box(cell, METAL[1], 0, -RAIL / 2, TIE_WIDTH, RAIL / 2)
+    box(cell, METAL[1], 0, height - RAIL / 2, TIE_WIDTH, height + RAIL / 2)
+    box(cell, NWELL, 0, plan.p_bottom - 0.31, TIE_WIDTH, height)
+    box(cell, METAL[4], 0, plan.wwl - 0.1, TIE_WIDTH, plan.wwl + 0.1)
+    if plan.rwl:
+        box(cell, METAL[4], 0, plan.rwl - 0.1, TIE_WIDTH, plan.rwl + 0.1)
+
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "0.3u", "l": "0.78u"})
+    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": "0.78u", "l": "1.0u"})
+    cell.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(0.25, 0.25)))
+    cell.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(1.11, snap(height - 0.5))))
+
+    for x, y in ((0.4, 0.64), (0.95, 0), (1.5, height)):
+        via(cell, x, y, 1, 2, bare=(1, 2) if y != 0.64 else (2,))
+        box(cell, METAL[2], x - 0.15, -0.15, x + 0.15, height + 0.15)
     return cell
 
 
-def tie_strip(plan, cell, x):
-    """Substrate tie in the p-region and n-well tie on the vdd rail, in a strip from x. Returns the substrate tie's centre."""
-    box(cell, METAL[1], x, -RAIL / 2, x + 1.3, RAIL / 2)
-    box(cell, METAL[1], x, plan.height - RAIL / 2, x + 1.3, plan.height + RAIL / 2)
-    box(cell, NWELL, x, plan.p_bottom - 0.31, x + 1.3, plan.height)
-    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "0.3u", "l": "0.78u"})
-    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": "0.78u", "l": "1.0u"})
-    cell.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(snap(x + 0.5), 0.45)))
-    cell.insert(pya.DCellInstArray(ntap.cell_index(), pya.DTrans(snap(x + 0.26), snap(plan.height - 0.5))))
-    return snap(x + 0.65), 0.84
+def alone(plan, cell_tile, name):
+    """A cell on its own for DRC, LVS and its area: one tile, its bitline pieces, labels and a tie strip."""
+    cell = layout.create_cell(name)
+    cell.insert(pya.DCellInstArray(cell_tile.cell_index(), pya.DTrans()))
+    for port, x in bitline_xs(plan).items():
+        box(cell, METAL[3], x - 0.12, 0, x + 0.12, plan.height)
+        label(cell, 3, port, x, plan.height / 2)
+    label(cell, 4, "wwl", plan.width / 2, plan.wwl)
+    if plan.rwl:
+        label(cell, 4, "rwl", plan.width / 2, plan.rwl)
+    label(cell, 1, "vss", plan.width / 2, 0)
+    label(cell, 1, "vdd", plan.width / 2, plan.height)
+    cell.insert(pya.DCellInstArray(tie(plan, name + "_tie").cell_index(), pya.DTrans(plan.width, 0)))
+    if plan.lector:
+        label(cell, 1, "sub", plan.width + 0.4, 0.64)
+    else:
+        # the 6T cell's bodies are its vss
+        box(cell, METAL[1], plan.width + 0.32, 0, plan.width + 0.48, 0.64)
+    return cell
 
 
 os.makedirs(OUT, exist_ok=True)
-plan = Floorplan()
-halves = half(plan, "lector_half")
-tile = lector_tile(plan, halves, "lector_tile")
-alone = lector_alone(plan, tile)
-alone.write(os.path.join(OUT, "lector_cell.gds"))
-print(f"lector_cell pitch {plan.width:.3f} x {plan.height:.3f} um")
+for lector, name in ((True, "lector_cell"), (False, "ref6t_cell")):
+    plan = Floorplan(lector)
+    halves = half(plan, name + "_half")
+    alone(plan, tile(plan, halves, name + "_tile"), name).write(os.path.join(OUT, name + ".gds"))
+    print(f"{name} pitch {plan.width:.3f} x {plan.height:.3f} um")
