@@ -31,12 +31,9 @@ def wrapped(words, per_line=16):
 
 
 def array():
-    rows = WORDS + 1
-    bitline = wire_ff(rows * CELL_HEIGHT_UM)
-    wordline = wire_ff(BITS * CELL_WIDTH_UM)
-    ground = wire_ff(rows * BITS * CELL_WIDTH_UM)
     lines = [HEADER,
              "* 16 x 16 LECTOR array with a replica row and the retention footer",
+             "* Wire loads come from the extracted layout (layout/draw_array.py), so none are estimated here.",
              f".subckt bitcell_array {bus('wwl')} {bus('rwl')} {bus('bl')} {bus('blb')} {bus('rbl')}",
              "+ rep_wwl rep_rwl foot vdd vss",
              "", "* cells, vgnd is the footed ground"]
@@ -49,16 +46,6 @@ def array():
     lines += ["", "* retention footer",
               "xfoot vgnd foot vss vss sg13_lv_nmos w=10u l=0.13u ng=10   $ 16 reads at once lift vgnd by about 20 mV, off it leaks about 70 nA at ff_hot",
               f"xclamp vgnd vgnd vss vss sg13_lv_nmos w={CLAMP_W_UM}u l=0.5u ng={CLAMP_FINGERS}   $ diode clamp: vgnd settles at 0.22 V at sf_cold, against 0.33 V with a 2/0.13 um clamp (footed_ground bench)",
-              "", "* estimated wire loads"]
-    for col in range(BITS):
-        for name in ("bl", "blb", "rbl"):
-            lines.append(f"cw_{name}{col} {name}{col} vss {bitline}")
-    for row in range(WORDS):
-        for name in ("wwl", "rwl"):
-            lines.append(f"cw_{name}{row} {name}{row} vss {wordline}")
-    lines += [f"cw_rep_wwl rep_wwl vss {wordline}",
-              f"cw_rep_rwl rep_rwl vss {wordline}",
-              f"cw_vgnd vgnd vss {ground}",
               ".ends", ""]
     return "\n".join(lines)
 

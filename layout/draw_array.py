@@ -269,10 +269,10 @@ def tile(plan, halves, name, replica=False):
     box(cell, METAL[2], loop_x - 0.15, y - 0.1, x + 0.15, y + 0.1)
 
     box(cell, METAL[4], 0, plan.wwl - 0.1, width, plan.wwl + 0.1)
-    if not replica:
-        for x in (bitline_x, mirrored(bitline_x)):
+    for x in (bitline_x, mirrored(bitline_x)):
+        box(cell, METAL[1], x - 0.15, bitline_y - 0.105, x + 0.15, bitline_y + 0.21)
+        if not replica:
             via(cell, x, bitline_y, 1, 3, horizontal={2: False, 3: False}, bare=(1, 3))
-            box(cell, METAL[1], x - 0.15, bitline_y - 0.105, x + 0.15, bitline_y + 0.21)
     if plan.lector:
         read_port(plan, cell, replica)
     return cell
@@ -292,8 +292,9 @@ def read_port(plan, cell, replica):
     box(cell, METAL[1], contact_x - 0.13, access_gate.center().y - 0.08, plan.read_x + 1.05, access_gate.center().y + 0.08)
     via(cell, plan.read_x + 0.9, plan.rwl, 1, 4, horizontal={2: False, 3: False}, bare=(4,))
     box(cell, METAL[4], 0, plan.rwl - 0.1, plan.width, plan.rwl + 0.1)
+    centred(cell, METAL[1], rbl.center().x, rbl.center().y, 0.31, 0.31)
     if not replica:
-        via(cell, rbl.center().x, rbl.center().y, 1, 3, bare=(3,))
+        via(cell, rbl.center().x, rbl.center().y, 1, 3, bare=(1, 3))
 
 
 def bitline_xs(plan):
@@ -351,9 +352,101 @@ def alone(plan, cell_tile, name):
     return cell
 
 
+def column_xs(plan):
+    """Left edges of the cell columns and of the tie columns, from the array's left edge."""
+    cells, ties, x = [], [], 0.0
+    for column in range(BITS):
+        if column % TIE_EVERY == 0:
+            ties.append(x)
+            x += TIE_WIDTH
+        cells.append(x)
+        x += plan.width
+    ties.append(x)
+    return cells, ties, x + TIE_WIDTH
+
+
+def row_trans(plan, row):
+    """Odd rows are mirrored, so that neighbours share the vdd and vgnd rails."""
+    if row % 2:
+        return pya.DTrans(pya.DTrans.M0, 0, snap((row + 1) * plan.height))
+    return pya.DTrans(0, snap(row * plan.height))
+
+
+def footer(plan, cell, x, bus_y):
+    """Footer and clamp under row 0: drains up to the vgnd rail, sources down to the vss bus, gates joined by a poly bar."""
+    top = -0.5
+    for role, name in (("footer", "foot"), ("clamp", None)):
+        device = Device(role, x, 0, upright=False)
+        device = Device(role, x, top - device.activ.height(), upright=False).place(cell)
+        for index, contact in enumerate(device.contacts):
+            if index % 2:
+                box(cell, METAL[1], contact.left, contact.top, contact.right, 0)
+            else:
+                box(cell, METAL[1], contact.left, bus_y, contact.right, contact.bottom)
+        bar_top = min(gate.bottom for gate in device.gates)
+        box(cell, POLY, x - 0.6, bar_top - 0.2, device.activ.right, bar_top)
+        poly_contact(cell, x - 0.45, bar_top - 0.1)
+        if name:
+            box(cell, METAL[1], x - 0.58, bar_top - 0.18, x - 0.32, bar_top + 0.3)
+            label(cell, 1, name, x - 0.45, bar_top + 0.2)
+        else:
+            # the clamp is diode connected: gate to vgnd
+            box(cell, METAL[1], x - 0.53, bar_top - 0.18, x - 0.37, 0)
+        x = device.activ.right + 2.0
+    return x
+
+
+def array(plan, cell_tile, replica_tile, tie_cell):
+    cell = layout.create_cell("bitcell_array")
+    cells, ties, width = column_xs(plan)
+    rows = WORDS + 1
+    for row in range(rows):
+        trans = row_trans(plan, row)
+        for x in cells:
+            cell.insert(pya.DCellInstArray((replica_tile if row == WORDS else cell_tile).cell_index(), pya.DTrans(x, 0) * trans))
+        for x in ties:
+            cell.insert(pya.DCellInstArray(tie_cell.cell_index(), pya.DTrans(x, 0) * trans))
+    # The top row's n-well is extended as far as a mirrored row would take it, so that the buried
+    # layer that the deck derives from the well covers the edge row's well ties as it does inside.
+    top = rows * plan.height
+    box(cell, NWELL, 0, top, width, top + plan.height - plan.p_bottom + 0.31)
+
+    # vss bus under the footer, with its own substrate ties
+    bus_y = -3.2
+    box(cell, METAL[1], 0, bus_y - 0.5, width, bus_y)
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
+    for x in ties:
+        cell.insert(pya.DCellInstArray(ptap.cell_index(), pya.DTrans(snap(x + 0.5), bus_y - 0.64)))
+    for x in ties:
+        box(cell, METAL[2], x + 0.25, bus_y - 0.45, x + 0.55, 0)
+        via(cell, x + 0.4, bus_y - 0.25, 1, 2, bare=(1, 2))
+    footer(plan, cell, cells[1], bus_y)
+
+    # bitlines on Metal3, from the bottom edge up to the last addressed row
+    for column, x in enumerate(cells):
+        for port, offset in bitline_xs(plan).items():
+            box(cell, METAL[3], x + offset - 0.12, bus_y - 0.5, x + offset + 0.12, WORDS * plan.height)
+            label(cell, 3, f"{port}{column}", x + offset, bus_y - 0.4)
+
+    # ports
+    for row in range(rows):
+        trans = row_trans(plan, row)
+        prefix, suffix = ("rep_", "") if row == WORDS else ("", str(row))
+        for port, y in (("wwl", plan.wwl), ("rwl", plan.rwl)):
+            label(cell, 4, f"{prefix}{port}{suffix}", 0.2, trans.trans(pya.DPoint(0, y)).y)
+    label(cell, 1, "vdd", 0.2, top)
+    label(cell, 1, "vss", 0.2, bus_y - 0.25)
+    return cell
+
+
 os.makedirs(OUT, exist_ok=True)
 for lector, name in ((True, "lector_cell"), (False, "ref6t_cell")):
     plan = Floorplan(lector)
     halves = half(plan, name + "_half")
-    alone(plan, tile(plan, halves, name + "_tile"), name).write(os.path.join(OUT, name + ".gds"))
+    cell_tile = tile(plan, halves, name + "_tile")
+    alone(plan, cell_tile, name).write(os.path.join(OUT, name + ".gds"))
     print(f"{name} pitch {plan.width:.3f} x {plan.height:.3f} um")
+    if lector:
+        whole = array(plan, cell_tile, tile(plan, halves, "lector_replica", replica=True), tie(plan, "array_tie"))
+        whole.write(os.path.join(OUT, "bitcell_array.gds"))
+        print(f"bitcell_array {whole.dbbox().width():.3f} x {whole.dbbox().height():.3f} um")
