@@ -152,8 +152,15 @@ PROGRAMS = {"function": function_program, "retention": retention_program,
             "supply_current": supply_current_program, "read_access": read_access_program}
 
 
+def node_ic(node, value):
+    """One cell node under its schematic name (x.q) and its extracted one (x_q), so that a bench
+    runs on either array netlist. ngspice warns of the name that its netlist lacks and ignores it."""
+    path, name = node.rsplit(".", 1)
+    return f"v({node})={value} v({path}_{name})={value}"
+
+
 def cell_ic(cell, value):
-    return f".ic v(xm.xarray.{cell}.q)={{vdd*{value}}} v(xm.xarray.{cell}.qb)={{vdd*(1-{value})}}"
+    return f".ic {node_ic(f'xm.xarray.{cell}.q', f'{{vdd*{value}}}')} {node_ic(f'xm.xarray.{cell}.qb', f'{{vdd*(1-{value})}}')}"
 
 
 def replica_state(state):
@@ -207,10 +214,10 @@ def retention_high():
     lines = [HEADER]
     for instance, node in (("xm", "qb"), ("xm1", "q")):
         for row in range(16):
-            lines += [f".ic v({instance}.xarray.xcell_{row}_{col}.{node})={{vdd}}" for col in range(16)]
+            lines += [f".ic {node_ic(f'{instance}.xarray.xcell_{row}_{col}.{node}', '{vdd}')}" for col in range(16)]
         for col in range(16):
             high = "q" if state.getrandbits(1) else "qb"
-            lines.append(f".ic v({instance}.xarray.xrep_{col}.{high})={{vdd}}")
+            lines.append(f".ic {node_ic(f'{instance}.xarray.xrep_{col}.{high}', '{vdd}')}")
     return "\n".join(lines) + "\n"
 
 

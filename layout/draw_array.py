@@ -436,6 +436,13 @@ def array(plan, cell_tile, replica_tile, tie_cell):
             label(cell, 4, f"{prefix}{port}{suffix}", 0.2, trans.trans(pya.DPoint(0, y)).y)
     label(cell, 1, "vdd", 0.2, top)
     label(cell, 1, "vss", 0.2, bus_y - 0.25)
+
+    # The replica cells touch no port of their own, so their latch nodes are named here to let
+    # benches set their state. Otherwise any replica cell matches any other and the nodes go unnamed.
+    y = WORDS * plan.height + (plan.n_stack[-1].contacts[-1].center().y + plan.q_route) / 2
+    for column, x in enumerate(cells):
+        label(cell, 1, f"xrep_{column}_q", x + STRIP_X + 0.15, y)
+        label(cell, 1, f"xrep_{column}_qb", x + plan.width - STRIP_X - 0.15, y)
     return cell
 
 

@@ -16,6 +16,7 @@ def load(path):
 
 netlists = load(ROOT / "cells" / "write_netlists.py")
 stimulus = load(ROOT / "benches" / "stimulus.py")
+array_state = load(ROOT / "benches" / "array_state.py")
 
 
 @pytest.mark.parametrize("path, text", [
@@ -36,6 +37,17 @@ def test_stimulus_is_generated(name):
 @pytest.mark.parametrize("name", sorted(stimulus.STATES))
 def test_state_is_generated(name):
     assert (ROOT / "benches" / "stimulus" / f"{name}.inc").read_text() == stimulus.STATES[name]()
+
+
+def test_array_state_is_generated():
+    assert (ROOT / "benches" / "array_state.inc").read_text() == array_state.state()
+
+
+def test_state_names_both_netlists():
+    # schematic name and flat extracted name of the same node
+    line = stimulus.cell_ic("xcell_3_7", 1)
+    assert "v(xm.xarray.xcell_3_7.q)=" in line and "v(xm.xarray.xcell_3_7_q)=" in line
+    assert "v(xm.xarray.xcell_3_7.qb)=" in line and "v(xm.xarray.xcell_3_7_qb)=" in line
 
 
 def test_array_has_every_cell_once():
