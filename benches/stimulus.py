@@ -152,15 +152,15 @@ PROGRAMS = {"function": function_program, "retention": retention_program,
             "supply_current": supply_current_program, "read_access": read_access_program}
 
 
-def node_ic(node, value):
-    """One cell node under its schematic name (x.q) and its extracted one (x_q), so that a bench
-    runs on either array netlist. ngspice warns of the name that its netlist lacks and ignores it."""
+def flat(node):
+    """A cell node as the sign-off's extracted array names it: the flat netlist turns
+    xcell_3_7.q into xcell_3_7_q. owncheck/run_bench.py turns the names back for the schematic."""
     path, name = node.rsplit(".", 1)
-    return f"v({node})={value} v({path}_{name})={value}"
+    return f"{path}_{name}"
 
 
 def cell_ic(cell, value):
-    return f".ic {node_ic(f'xm.xarray.{cell}.q', f'{{vdd*{value}}}')} {node_ic(f'xm.xarray.{cell}.qb', f'{{vdd*(1-{value})}}')}"
+    return f".ic v({flat(f'xm.xarray.{cell}.q')})={{vdd*{value}}} v({flat(f'xm.xarray.{cell}.qb')})={{vdd*(1-{value})}}"
 
 
 def replica_state(state):
@@ -214,10 +214,10 @@ def retention_high():
     lines = [HEADER]
     for instance, node in (("xm", "qb"), ("xm1", "q")):
         for row in range(16):
-            lines += [f".ic {node_ic(f'{instance}.xarray.xcell_{row}_{col}.{node}', '{vdd}')}" for col in range(16)]
+            lines += [f".ic v({flat(f'{instance}.xarray.xcell_{row}_{col}.{node}')})={{vdd}}" for col in range(16)]
         for col in range(16):
             high = "q" if state.getrandbits(1) else "qb"
-            lines.append(f".ic {node_ic(f'{instance}.xarray.xrep_{col}.{high}', '{vdd}')}")
+            lines.append(f".ic v({flat(f'{instance}.xarray.xrep_{col}.{high}')})={{vdd}}")
     return "\n".join(lines) + "\n"
 
 

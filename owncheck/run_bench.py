@@ -52,6 +52,13 @@ ROWS = {
 CELLS = ["lector_cell", "ref6t_cell", "bitcell_array", "precharge",
          "write_driver", "sense_amp", "wl_driver"]
 
+# a cell node of the extracted array (xcell_3_7_q) and its schematic name (xcell_3_7.q)
+FLAT_NODE = re.compile(r"(\.xarray\.(?:xcell_\d+_\d+|xrep_\d+))_(qb?)\)")
+
+
+def schematic_names(text):
+    return FLAT_NODE.sub(r"\1.\2)", text)
+
 
 def main():
     if len(sys.argv) != 4 or sys.argv[1] not in ROWS or sys.argv[2] not in CORNERS:
@@ -73,6 +80,16 @@ def main():
     deck = open(os.path.join(ROOT, "benches", bench + ".sp")).read()
     title, body = deck.split("\n", 1)
     body = body.replace("$ROOT", ROOT)
+
+    # The stimuli name the cells' nodes as the sign-off's extracted array does. This run
+    # takes the schematic array, so each stimulus file goes to the run folder renamed.
+    stimulus = os.path.join(ROOT, "benches", "stimulus")
+    for name in sorted(os.listdir(stimulus)):
+        path = os.path.join(stimulus, name)
+        if path in body:
+            with open(os.path.join(folder, name), "w") as f:
+                f.write(schematic_names(open(path).read()))
+            body = body.replace(path, os.path.join(folder, name))
     header = [
         title + " (by hand, Newton-limited PSP103, corner %s)" % corner,
         ".lib %s mos_%s" % (os.path.join(MODELS, "cornerMOSlv.lib"), process),

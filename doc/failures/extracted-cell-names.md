@@ -4,4 +4,6 @@ With the array taken from its layout, the read_access bench printed "IC on non-e
 
 Cause: the extracted array is flat. A node that the schematic calls xcell_3_7.q is the net xcell_3_7_q of the extracted subcircuit, so the `.ic` lines written for the schematic (v(xm.xarray.xcell_3_7.q)) named nothing. The replica row had a second problem: its sixteen cells touch no port of their own, so LVS matched any replica cell to any other and left their storage nets with generated names.
 
-Fix: benches/stimulus.py writes each node under both names, and ngspice sets the one that its netlist holds and ignores the other with a warning. layout/draw_array.py labels the replica cells' q and qb on Metal1 in the top cell, so that LVS names them as the schematic does.
+What did not work: writing each node under both names. ngspice ignores a missing node with a warning only when the value is a plain number. With a parameter expression such as {vdd*0} it stops on ".ic syntax error".
+
+Fix: benches/stimulus.py names the nodes as the extracted array does, because every bench of the sign-off now simulates it. owncheck/run_bench.py, which runs the schematic array, copies the stimulus files into its run folder with the schematic's names. layout/draw_array.py labels the replica cells' q and qb on Metal1 in the top cell, so that LVS names them as the schematic does.
