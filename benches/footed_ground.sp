@@ -57,8 +57,8 @@ while row lt 16
   while column lt 16
     set r = $&row
     set c = $&column
-    save xm.xarray.xcell_{$r}_{$c}.q xm.xarray.xcell_{$r}_{$c}.qb
-    save xm1.xarray.xcell_{$r}_{$c}.q xm1.xarray.xcell_{$r}_{$c}.qb
+    save xm.xarray.xcell_{$r}_{$c}_q xm.xarray.xcell_{$r}_{$c}_qb
+    save xm1.xarray.xcell_{$r}_{$c}_q xm1.xarray.xcell_{$r}_{$c}_qb
     let column = column + 1
   end
   let row = row + 1
@@ -91,8 +91,8 @@ while state lt 2
     while column lt 16
       set r = $&row
       set c = $&column
-      let q = v({$m}.xarray.xcell_{$r}_{$c}.q)[length(time) - 1]
-      let qb = v({$m}.xarray.xcell_{$r}_{$c}.qb)[length(time) - 1]
+      let q = v({$m}.xarray.xcell_{$r}_{$c}_q)[length(time) - 1]
+      let qb = v({$m}.xarray.xcell_{$r}_{$c}_qb)[length(time) - 1]
       if state eq 0
         let low = q
         let high = qb

@@ -28,14 +28,14 @@ xshare_low share_low share_low_n vbench 0 sg13g2_inv_1
 .control
 set num_threads=1
 
-* storage nodes of every cell
+* storage nodes of every cell, named as in the extracted array
 let row = 0
 while row lt 16
   let column = 0
   while column lt 16
     set r = $&row
     set c = $&column
-    save xm.xarray.xcell_{$r}_{$c}.q xm.xarray.xcell_{$r}_{$c}.qb
+    save xm.xarray.xcell_{$r}_{$c}_q xm.xarray.xcell_{$r}_{$c}_qb
     let column = column + 1
   end
   let row = row + 1
@@ -95,8 +95,8 @@ while state lt 2
     while column lt 16
       set r = $&row
       set c = $&column
-      meas tran node_q find v(xm.xarray.xcell_{$r}_{$c}.q) at=$&stop
-      meas tran node_qb find v(xm.xarray.xcell_{$r}_{$c}.qb) at=$&stop
+      meas tran node_q find v(xm.xarray.xcell_{$r}_{$c}_q) at=$&stop
+      meas tran node_qb find v(xm.xarray.xcell_{$r}_{$c}_qb) at=$&stop
       if state eq 0
         let low = node_q
         let high = node_qb

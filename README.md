@@ -30,11 +30,11 @@ The Source column says whether a figure comes from the schematic or from the ext
 
 | Row | Limit | Corner | Figure | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| retention_current | at most 2 uA | ff_hot | 0.871 uA | met | schematic | CI |
-| retention_current_stretch | at most 0.7 uA | ff_hot | 0.871 uA | missed (stretch) | schematic | CI |
+| retention_current | at most 2 uA | ff_hot | 0.868 uA (schematic 0.871 uA) | met | extracted array | by hand, `signoff sim` |
+| retention_current_stretch | at most 0.7 uA | ff_hot | 0.868 uA | missed (stretch) | extracted array | by hand, `signoff sim` |
 | hold_ratio | at most 0.6 | ff_hot | 1.124 | not met, pending (three recorded attempts, best 1.03: doc/lct_sweep.rst) | schematic | CI |
 | hold_ratio_stretch | at most 0.3 | ff_hot | 1.124 | missed (stretch) | schematic | CI |
-| read_access | at most 5 ns | ss_cold | 2.900 ns | met | schematic | CI |
+| read_access | at most 5 ns | ss_cold | 2.898 ns (schematic 2.900 ns) | met | extracted array | by hand, `signoff sim` |
 | hold_snm, worst of 50 samples at 1.08 V | at least 80 mV | each | 208.1 (tt), 169.1 (ss_cold), 95.9 (ff_hot), 131.2 (sf_cold), 150.8 mV (fs_hot) | met | schematic | CI |
 | sa_offset, sigma of 50 samples | at most 15 mV | tt | 8.12 mV | met | schematic | CI |
 | supply_current | at most 250 uA | tt | 46.3 uA (logic supply 110 uA) | pending, 'tool:' row; met by hand | schematic | by hand, in CI (`make -C owncheck supply_current_tt`) |
@@ -44,12 +44,12 @@ The Source column says whether a figure comes from the schematic or from the ext
 | logic_failures, logic_checks, reset_unknowns | 0 failures, 32 checks, 0 unknowns | | none | not built, pending | | |
 | flow_* (setup and hold slack, violations) | at least 0 ns, 0 violations | | none | not built, pending | | |
 | footed_ground (project) | at most 0.25 V | each | 0.084 (tt), 0.153 (ss_cold), 0.093 (ff_hot), 0.216 (sf_cold), 0.077 V (fs_hot) | met | schematic | CI |
-| retention_readback (project) | at least 96 bits | ff_hot | 96 | met | schematic | CI |
+| retention_readback (project) | at least 96 bits | ff_hot | 80 (schematic 96) | missed, pending (doc/failures/readback-after-read-one.md) | extracted array | by hand, `signoff sim` |
 | wl_precharge_gap (project) | above 0 ns | each | 0.555 (tt), 0.825 (ss_cold), 0.423 (ff_hot), 0.637 (sf_cold), 0.669 ns (fs_hot) | pending, 'tool:' row; met by hand | schematic | by hand |
 | single_word_bits (project) | at least 32 bits | each | 32 at every corner | pending, 'tool:' row; met by hand | schematic | by hand |
 | sa_offset_mean (project), mean of 50 samples | within 10 mV | tt | -1.42 mV | met | schematic | CI |
 
-"CI" is the run of `.ci/run` on a clean clone on 2026-12-25 (two runs gave the same figures; the second took 40 minutes of wall time). The by-hand corner runs are the own check at each corner after the last design change, on the same day. The footed_ground bench's operating point converged only through ngspice's transient fallback, which signoff notes; the bench then releases the cells for 20 ns and checks that every latch kept its state.
+"by hand, `signoff sim`" is `signoff sim signoff/leoretain.toml BENCH --corner CORNER` on 2026-12-26, after the array took its layout key, with the extracted array in place of the schematic one and every other block from its schematic. "CI" is the run of `.ci/run` on a clean clone on 2026-12-25 (two runs gave the same figures; the second took 40 minutes of wall time). The by-hand corner runs are the own check at each corner after the last design change, on the same day. The footed_ground bench's operating point converged only through ngspice's transient fallback, which signoff notes; the bench then releases the cells for 20 ns and checks that every latch kept its state.
 
 What is not met or not built is listed, with its reason, in signoff/pending.
 
