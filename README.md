@@ -26,7 +26,7 @@ leoretain is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on domain
 
 ## Results
 
-The Source column says whether a figure comes from the schematic or from the extracted array, the netlist that the sign-off extracts from the drawn layout (see Layout below). "CI" marks a figure of the `signoff run signoff/leoretain.toml` inside `.ci/run` on a clean clone; "by hand" marks the own check with the Newton-limited model (owncheck/), which stands in for the rows that the sign-off cannot finish (doc/failures/psp103-newton-runaway.md).
+The Source column says whether a figure comes from the schematic or from the extracted array, the netlist that the sign-off extracts from the drawn layout (see Drawn array below). "CI" marks a figure of the `signoff run signoff/leoretain.toml` inside `.ci/run` on a clean clone; "by hand" marks the own check with the Newton-limited model (owncheck/), which stands in for the rows that the sign-off cannot finish (doc/failures/psp103-newton-runaway.md).
 
 | Row | Limit | Corner | Figure | Status | Source | Run |
 |---|---|---|---|---|---|---|
@@ -44,6 +44,7 @@ The Source column says whether a figure comes from the schematic or from the ext
 | logic_failures, logic_checks, reset_unknowns | 0 failures, 32 checks, 0 unknowns | | none | not built, pending | | |
 | flow_* (setup and hold slack, violations) | at least 0 ns, 0 violations | | none | not built, pending | | |
 | footed_ground (project) | at most 0.25 V | each | 0.084 (tt), 0.153 (ss_cold), 0.093 (ff_hot), 0.216 (sf_cold), 0.077 V (fs_hot) | met | schematic | CI |
+| footed_ground (project) | at most 0.25 V | sf_cold | 0.225 V | met | extracted array | by hand, `signoff sim` |
 | retention_readback (project) | at least 96 bits | ff_hot | 80 (schematic 96) | missed, pending (doc/failures/readback-after-read-one.md) | extracted array | by hand, `signoff sim` |
 | wl_precharge_gap (project) | above 0 ns | each | 0.555 (tt), 0.825 (ss_cold), 0.423 (ff_hot), 0.637 (sf_cold), 0.669 ns (fs_hot) | pending, 'tool:' row; met by hand | schematic | by hand |
 | single_word_bits (project) | at least 32 bits | each | 32 at every corner | pending, 'tool:' row; met by hand | schematic | by hand |
@@ -66,7 +67,7 @@ What is not met or not built is listed, with its reason, in signoff/pending.
 | vref | input | Sense reference, nominally vdda minus 150 mV. |
 | vdda, vddd, vss | supply | Analog supply (array, precharge, write drivers, sense amplifiers, word-line drivers), logic supply at the same level, and ground. |
 
-## Layout
+## Drawn array
 
 layout/draw_array.py draws lector_cell, ref6t_cell and bitcell_array from the kit's PCells into build/layout (`make layout`). Each bit cell is two mirrored halves, each an upright inverter strip (NMOS stack below, PMOS stack above) with its write access device on the outer side, and the read stack sits between the halves. Metal1 and poly wire each half, Metal2 crosses q and qb between them, Metal3 carries the bitlines and Metal4 the word lines. Odd rows are mirrored, so that neighbouring rows share their vdd and vgnd rails. A tie column with a substrate tie, an n-well tie and Metal2 straps for vss, vgnd and vdd stands before every fourth cell column and at the right edge. The footer and the clamp lie under row 0, above a vss bus with its own substrate ties, and the replica row is the top row. Every port is labelled on metal in the top cell, and so are the replica cells' q and qb, which no port reaches (doc/failures/extracted-cell-names.md).
 
@@ -80,13 +81,13 @@ The picture is written by `make picture` (layout/picture.py). The areas are the 
 | ref6t_cell | 5.640 x 3.545 um (20.0 um2) | 34.46 um2 |
 | bitcell_array | 113.410 x 82.500 um | 9356.3 um2 |
 
-signoff/bitcell_array.toml signs off the drawn cells and the array on their own. Every cell is clean in the kit's DRC deck and matches its schematic in LVS (3266 devices and 85 ports for the array), and the capacitance-only extraction adds 2738 fF of wiring to the array. Its one row is the array_read bench (benches/array_read.sp), in which the extracted array with its precharge, idle write drivers, sense amplifiers and word-line drivers reads row 15 holding 0 in every column. The row bounds the slowest read bitline's fall of 275 mV after the read word line by the 1 ns that the read-access budget allots to it.
+signoff/bitcell_array.toml signs off the drawn cells and the array on their own. Every cell is clean in the kit's DRC deck and matches its schematic in LVS (3266 devices and 85 ports for the array), and the capacitance-only extraction adds 2738 fF of wiring to the array. Its one row is the array_read bench (benches/array_read.sp), in which the extracted array with its precharge, idle write drivers, sense amplifiers and word-line drivers reads row 15 holding 0 in every column. The row bounds the slowest read bitline's fall of 275 mV after the read word line by the 1 ns that the read-access budget allots to it. The figures below are from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | rbl_development | at most 1 ns | 0.269 ns | 0.513 ns | 0.173 ns | extracted array |
 
-Two of the kit's rules are also measured by our own script, layout/rule_check.py, which prints the margin of each where the DRC deck only passes or fails (`make rule_check`, run by `make test`). It fails on a broken rule. Its tests draw a case that breaks each rule (tests/test_rule_check.py).
+Two of the kit's rules are also measured by our own script, layout/rule_check.py, which prints the margin of each where the DRC deck only passes or fails (`make rule_check`, run by `make test`). It fails on a broken rule. The margins below are from `make rule_check` on the same day. Its tests draw a case that breaks each rule (tests/test_rule_check.py).
 
 | Rule | Measured on bitcell_array | Limit | Margin |
 |---|---|---|---|
