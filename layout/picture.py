@@ -10,12 +10,13 @@ LAYER_TABLE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.l
 # layers shown: Activ, GatPoly, Cont, pSD, NWell, Metal1 to Metal4, Via1 to Via3
 SHOWN = {(1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (19, 0), (29, 0), (49, 0)}
 
-for path in (gds, LAYER_TABLE):  # noqa: F821 (gds comes from -rd)
+# gds and png come from klayout's -rd
+for path in (gds, LAYER_TABLE):
     if not os.path.isfile(path):
         raise SystemExit(f"picture: {path} is missing")
 
 view = pya.LayoutView()
-view.load_layout(gds, True)  # noqa: F821
+view.load_layout(gds, True)
 view.load_layer_props(LAYER_TABLE)
 for layer in view.each_layer():
     source = layer.source_layer, layer.source_datatype
@@ -25,5 +26,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1000, 760)  # noqa: F821
-print(f"picture written to {png}")  # noqa: F821
+view.save_image(png, 1000, 760)
+print(f"picture written to {png}")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Measures two of the kit's rules on a drawn layout and prints the margin of each:
-the substrate tie distance (LU.b) and the space beside wide metal.
-Runs as python3 layout/rule_check.py GDS, or as klayout -zz -r layout/rule_check.py -rd gds=GDS."""
+"""Prints the margins of LU.b and the wide-metal spaces on a drawn layout, and fails on a broken rule.
+Run as python3 layout/rule_check.py GDS, or as klayout -zz -r layout/rule_check.py -rd gds=GDS."""
 import argparse
 import math
 import os
