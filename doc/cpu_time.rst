@@ -1,8 +1,8 @@
 CPU time of the whole-macro runs
 ================================
 
-The whole macro holds about 6,400 PSP devices (2,114 of them in the synthesised
-logic) and about 23,000 unknowns, because every PSP instance adds internal
+With the logic as transistors, the whole macro holds about 6,400 PSP devices
+(2,114 of them in the synthesised logic) and about 23,000 unknowns, because every PSP instance adds internal
 nodes. One Newton iteration takes about 34 ms on one core, and 91% of that is
 the evaluation of the device models, so the CPU time of a run is set by its
 number of time points and iterations. Every run below is one ngspice thread on
@@ -26,7 +26,7 @@ The function bench was cut before any other bench was written:
   transient 79 s, 381 time points, 2,116 Newton iterations, about 34 ms an
   iteration, 91% of it in the device models).
 - A print step of 1 ns in place of 20 ps, and only the measured nodes saved
-  (dout, vdda, vref, pre_b and the 32 word lines).
+  (now dout, vdda and vref).
 - A 12.5 ns clock in this bench alone (80 MHz against the 50 MHz of the
   specification), so that the 73 cycles of the program (power-up, the
   checkerboard and its inverse written and read on all 16 words, a single-one
@@ -37,13 +37,12 @@ The function bench was cut before any other bench was written:
 Runs now
 --------
 
-With the kit's psp103.osdi the whole-macro transients still stop on a too
-small time step (doc/failures/psp103-newton-runaway.md):
-``signoff sim signoff/leoretain.toml function --corner tt`` stopped at 64.6 ns
-and the supply_current bench at 120.8 ns.
-
-With the Newton-limited build of the same model (``owncheck/run_bench.py``,
-the schematic, one thread each; up to seven runs shared the 8 cores):
+The function and supply_current benches now run the core of the logic in
+Icarus through d_cosim, with the kit's psp103.osdi, ``set xtrtol=3`` and a
+50 ps bound on the time step (doc/failures/psp103-newton-runaway.md). Every
+run below is ``signoff sim signoff/leoretain.toml BENCH --corner CORNER`` on
+the schematic, one ngspice thread, with up to seven runs of the project
+sharing the 8 cores. The CPU time is ngspice's total analysis time.
 
 .. list-table::
    :header-rows: 1
@@ -51,41 +50,30 @@ the schematic, one thread each; up to seven runs shared the 8 cores):
    * - Run
      - Simulated
      - CPU time
-   * - function, tt, before the last two fixes
+   * - function, tt
      - 925 ns, 73 cycles
-     - 1,824 s (30.4 minutes)
-   * - function, tt, as built
+     - 2,401 s (40.0 minutes)
+   * - function, ss_cold, ff_hot, sf_cold, fs_hot
      - 925 ns, 73 cycles
-     - 2,177 s (36.3 minutes)
-   * - function, ss_cold, ff_hot, sf_cold, fs_hot, as built
-     - 925 ns, 73 cycles
-     - 2,562, 2,300, 2,580 and 2,188 s
-   * - function, tt, as built, in two CI runs beside the sign-off
-     - 925 ns, 73 cycles
-     - 2,650 and 2,381 s (44.2 and 39.7 minutes)
-   * - supply_current, tt, before the last two fixes
+     - 2,393, 2,456, 2,333 and 2,364 s
+   * - supply_current, tt
      - 360 ns, 17 cycles
-     - 436 s (7.3 minutes)
-   * - supply_current, tt, as built, in two CI runs beside the sign-off
+     - 720 s (12.0 minutes)
+   * - function, tt, half the step bound (``make half-step``)
+     - 925 ns, 73 cycles
+     - HALF_FUNCTION_CPU
+   * - supply_current, tt, half the step bound (``make half-step``)
      - 360 ns, 17 cycles
-     - 753 and 620 s (12.5 and 10.3 minutes)
+     - 1,201 s (20.0 minutes)
 
+The function bench sets ``minutes = 90`` in signoff/leoretain.toml, because
+its runs take about 41 CPU-minutes and CI runs it beside the other benches.
 CI prints the CPU time of its own runs.
 
-The function run is still over the 12 CPU-minute budget, by 2.5 to 3.7 times, and it sets the wall time of CI (45 and 40 minutes in two CI runs on a clean clone, against the 30 aimed at). Its
-time per simulated nanosecond, about 2 s, is set by the Newton iterations at
-each clock edge, so a still faster clock would cut it only in proportion to
-the cycles, and the bench cannot lose cycles without losing words of the
-checkerboard. The next cuts are fewer flip-flops switching in the logic at
-each edge and a behavioural stand-in for the logic in this bench alone; both
-wait for the logic bench. CI runs the function bench in the background while
-the other benches run.
-
-A tighter time step would make the bench more exact and slower. The sense
-latch decides within one time step of about 0.26 ns at the default trtol, and
-a 340 ns run at fs_hot took 1.7 times the CPU time with ``.option trtol=1``
-(doc/failures/sense-amp-tail-before-isolation-off.md). The bench keeps the
-default. The sense amplifier now starts its tail only once the isolation is
-off, so that the latch starts from the input difference alone rather than from
-a race between tail and isolation; the corners have not been rerun with the
-tighter step.
+The function run is over the 12 CPU-minute budget by about 3.4 times, and it
+sets the wall time of CI. In an earlier trial of this route at tt the 50 ps
+bound cost 1.24 times the CPU time of the same run without it. The bound
+stays, because a sense latch decides within one time step and R17 of the
+design review showed reads that depend on the step. The next cut is a shorter
+program, with fewer words of the inverse checkerboard, which the single-one
+and single-zero words partly cover.

@@ -26,7 +26,7 @@ leoretain is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on domain
 
 ## Results
 
-Every figure is from the schematic (there is no layout yet). "CI" marks a figure of the `signoff run signoff/leoretain.toml` inside `.ci/run` on a clean clone; "by hand" marks the own check with the Newton-limited model (owncheck/), which stands in for the rows that the sign-off cannot finish (doc/failures/psp103-newton-runaway.md).
+Every figure is from the schematic (there is no layout yet). "CI" marks a figure of the `signoff run signoff/leoretain.toml` inside `.ci/run` on a clean clone. "sim" marks a run of `signoff sim signoff/leoretain.toml BENCH --corner CORNER`, with the same models and settings, made after the logic's core moved to Icarus for the two long benches.
 
 | Row | Limit | Corner | Figure | Status | Run |
 |---|---|---|---|---|---|
@@ -34,22 +34,22 @@ Every figure is from the schematic (there is no layout yet). "CI" marks a figure
 | retention_current_stretch | at most 0.7 uA | ff_hot | 0.871 uA | missed (stretch) | CI |
 | hold_ratio | at most 0.6 | ff_hot | 1.124 | not met, pending (three recorded attempts, best 1.03: doc/lct_sweep.rst) | CI |
 | hold_ratio_stretch | at most 0.3 | ff_hot | 1.124 | missed (stretch) | CI |
-| read_access | at most 5 ns | ss_cold | 2.900 ns | met | CI |
+| read_access | at most 5 ns | ss_cold | 2.735 ns | met | sim |
 | hold_snm, worst of 50 samples at 1.08 V | at least 80 mV | each | 208.1 (tt), 169.1 (ss_cold), 95.9 (ff_hot), 131.2 (sf_cold), 150.8 mV (fs_hot) | met | CI |
 | sa_offset, sigma of 50 samples | at most 15 mV | tt | 8.12 mV | met | CI |
-| supply_current | at most 250 uA | tt | 46.3 uA (logic supply 110 uA) | pending, 'tool:' row; met by hand | by hand, in CI (`make -C owncheck supply_current_tt`) |
-| function_typical | at least 512 bits | tt | 512 bits; single words 32 of 32; least gap 0.555 ns; vref excursion 8.5 mV | pending, 'tool:' row; met by hand | by hand, in CI (`make function`) |
-| function_corners | at least 512 bits | each | 512 at every corner | pending, 'tool:' row; met by hand | by hand, `owncheck/run_bench.py function CORNER` |
+| supply_current | at most 250 uA | tt | 45.4 uA | met | sim |
+| function_typical | at least 512 bits | tt | 512 bits; vref excursion 9.6 mV | met | sim (`make function`) |
+| function_corners | at least 512 bits | each | 512 at every corner; vref excursion 6.9 (ss_cold), 24.1 (ff_hot), 7.3 (sf_cold), 7.6 mV (fs_hot) | met | sim |
 | model_access_error | at most 15% | tt | none | not built, pending | |
 | logic_failures, logic_checks, reset_unknowns | 0 failures, 32 checks, 0 unknowns | | none | not built, pending | |
 | flow_* (setup and hold slack, violations) | at least 0 ns, 0 violations | | none | not built, pending | |
 | footed_ground (project) | at most 0.25 V | each | 0.084 (tt), 0.153 (ss_cold), 0.093 (ff_hot), 0.216 (sf_cold), 0.077 V (fs_hot) | met | CI |
 | retention_readback (project) | at least 96 bits | ff_hot | 96 | met | CI |
-| wl_precharge_gap (project) | above 0 ns | each | 0.555 (tt), 0.825 (ss_cold), 0.423 (ff_hot), 0.637 (sf_cold), 0.669 ns (fs_hot) | pending, 'tool:' row; met by hand | by hand |
-| single_word_bits (project) | at least 32 bits | each | 32 at every corner | pending, 'tool:' row; met by hand | by hand |
+| wl_precharge_gap (project) | above 0 ns | each | none | measured by the access_timing bench, built separately; pending | |
+| single_word_bits (project) | at least 32 bits | each | 32 at every corner | met | sim |
 | sa_offset_mean (project), mean of 50 samples | within 10 mV | tt | -1.42 mV | met | CI |
 
-"CI" is the run of `.ci/run` on a clean clone on 2026-12-25 (two runs gave the same figures; the second took 40 minutes of wall time). The by-hand corner runs are the own check at each corner after the last design change, on the same day. The footed_ground bench's operating point converged only through ngspice's transient fallback, which signoff notes; the bench then releases the cells for 20 ns and checks that every latch kept its state.
+"CI" is the run of `.ci/run` on a clean clone on 2026-12-25 (two runs gave the same figures; the second took 40 minutes of wall time). The "sim" runs were made on 2026-12-26, after the logic was split into kit cells and a core. read_access, which has the whole logic as transistors, gives 2.735 ns on the new logic against 2.900 ns in CI on the old one. The retention bench at ff_hot, run the same way on the new logic, gave the CI figures again (0.8715 uA, 96 bits). The footed_ground bench's operating point converged only through ngspice's transient fallback, which signoff notes; the bench then releases the cells for 20 ns and checks that every latch kept its state.
 
 What is not met or not built is listed, with its reason, in signoff/pending.
 
@@ -58,7 +58,7 @@ What is not met or not built is listed, with its reason, in signoff/pending.
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | Access clock, 50 MHz nominal. An access starts at the rising edge. The clock must stop low in retention. |
-| rst_n | input | Reset, low active. Clears every register (dout to 0), holds precharge on and word lines, write and sense controls low, and the footer on. |
+| rst_n | input | Reset, low active. Clears every register (dout to 0) and holds precharge on and word lines, write and sense controls low. The footer follows ret during reset, so a reset with the clock stopped in retention leaves it off. |
 | ret | input | Retention. An access accepted at the edge before ret rises still finishes. The footer then turns off once clk and the replica word lines are low. The first access is taken one full cycle after ret falls. |
 | ce, we | input | Access in this cycle; 1 writes din, 0 reads into dout. |
 | addr[3:0], din[15:0] | input | Word address and write data, registered at the rising edge. |
@@ -68,19 +68,21 @@ What is not met or not built is listed, with its reason, in signoff/pending.
 
 ## Getting started
 
-The project needs ngspice 45 with the kit's OSDI models, OpenVAF, Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine. signoff is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with the kit's OSDI models and its Icarus shim for d_cosim, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine. signoff is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 The main job, the whole macro writing and reading a checkerboard and its inverse at typical and printing the bits read back:
 
     make function
 
-With the kit's own PSP103 build, ngspice stops every whole-macro transient on a too small time step (doc/failures/psp103-newton-runaway.md), so `signoff run` cannot judge the function and supply_current rows; they stand on signoff/pending under 'tool:' rows. `make function` runs the same function deck by hand at tt with a Newton-limited build of the same PSP103 source (owncheck/), and prints bits_correct, single_bits_correct, wl_pre_gap_ns and vref_excursion_mv against the rows. It takes about 30 CPU-minutes.
+This builds the netlists, the stimuli and the Icarus image of the logic's core, then runs the function bench through `signoff sim` at tt with the kit's own models. It prints bits_correct, single_bits_correct and vref_excursion_mv, and takes about 30 CPU-minutes. In this bench and in supply_current, the registers and gates of leoretain_ctrl_core run in Icarus through ngspice's d_cosim, and every kit cell between the core and the analog blocks stays transistors. With the whole logic as transistors, the kit's PSP103 stops these long transients on a too small time step (doc/failures/psp103-newton-runaway.md).
 
-The tests, the extractor's pytest cases and then `signoff run signoff/leoretain.toml` over every corner:
+The tests, the extractor's pytest cases and then `signoff run` on every configuration in signoff/:
 
     make test
 
-`.ci/run` installs what it uses, builds everything from source, runs `make test` and, alongside it, the own checks of the function and supply_current benches at tt (`make -C owncheck`), prints the CPU time of each bench run and signoff/pending, and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN and the own checks pass.
+`make half-step` runs the sensing benches once more at tt with half their time-step bound (doc/half_step.rst).
+
+`.ci/run` checks for the tools, builds everything from source, runs `make test`, prints the CPU time of each bench run, signoff/pending and its wall time, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -88,10 +90,9 @@ The tests, the extractor's pytest cases and then `signoff run signoff/leoretain.
 |---|---|
 | cells/ | One subcircuit a file; write_netlists.py types out bitcell_array.spice and the top level |
 | macro/leoretain.spice | Top level, generated |
-| rtl/ | leoretain_ctrl in SystemVerilog, Yosys script, netlist writer |
+| rtl/ | leoretain_ctrl in SystemVerilog, Yosys scripts, netlist writer (whole logic as transistors, or the core in Icarus) |
 | benches/ | ngspice decks, one per row, and stimulus.py with its generated stimuli |
 | analysis/butterfly.py | Hold noise margin from the butterfly curves |
 | characterization/ | Off-current sweep and LECTOR size sweep (make targets) |
-| owncheck/ | Newton-limiting patch for the kit's PSP103 source and the by-hand runs of the whole-macro benches that stand in for the 'tool:' rows |
 | signoff/ | Configuration, the locked limits and the pending list |
 | doc/ | Design review table, off-current table, CPU times, design failures |

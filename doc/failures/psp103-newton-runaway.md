@@ -6,11 +6,8 @@ What did not fix it: every change to the run moved the failure point and none re
 
 Cause: we followed the Newton iterations of a failing step. At a busy switching edge, with about 20 flip-flops and their word-line and bitline loads moving at once while the step grows, one iterate runs a node voltage away to between 1e4 and 1e8 V. The kit's PSP103 model, compiled with OpenVAF into psp103.osdi, does no limiting of its branch voltages between iterations (the `$limit` of Verilog-A is not used in the kit's source), so it evaluates its junction model at that voltage and returns NaN. ngspice then cuts the step and starts again from the NaN iterate, because OSDI devices have no state of their own to predict from, and every smaller step fails the same way. The failure point is chaotic: it depends on the exact sequence of step sizes, which is why every option moved it.
 
-Fix: none inside the sign-off, which loads the kit's psp103.osdi. Two ways through were found:
+Fix: the long whole-macro benches (function and supply_current) now run the synchronous part of the logic, leoretain_ctrl_core, in Icarus through ngspice's d_cosim, and keep every kit cell that drives or reads an analog block as transistors: the sense delay line, the precharge-ready and replica-hold delay cells, the phase and row gates, the line buffers and one gate in front of every analog input. This removes the roughly 20 flip-flops that switch at each clock edge from the Newton iterations, which is where the runaway started, and the benches then run to the end under `signoff sim` and `signoff run` with the kit's psp103.osdi. The shorter benches (read_access, retention, footed_ground) keep the logic as transistors.
 
-- A Newton-limited build of the same model. owncheck/psp103_newton_limiting.patch passes the five branch voltages of PSP103 (Vgs, Vds, Vsb and both junctions) through `$limit(..., "limitlog", 1.0)`, which compresses a step of more than 1 V logarithmically, much as SPICE's built-in MOS models limit theirs, and leaves the initial-condition solution unlimited. The converged solution is unchanged, because the limiting acts only on steps between iterates. With the limited model, both whole-macro benches run to the end at tt (figures in the README, run by `make -C owncheck`).
-- Shorter steps with the kit's model. Three `signoff sim` runs of the function bench at tt with `.option klu` and, in turn, `trtol=1`, `method=gear reltol=1e-4` (the usual advice for this kit's time-step failures) and `method=gear trtol=1` did not stop on a time step, but none had finished when the sign-off's 30-minute limit for a run ended them. They do not remove the cause and they cost more CPU time than the limited model.
+Two settings go with it. Any XSPICE device makes ngspice use trtol=1 for the whole circuit, so the co-simulated decks set `set xtrtol=3` in .control (7 stopped on a too small time step again). The Icarus shim steps the Verilog in its timescale unit, so leoretain_ctrl.sv starts with `timescale 1ps / 1ps`.
 
-The limited model gives the same answers where the kit's model finishes. The read_access bench at tt, run by `signoff sim` with the kit's model and then by hand on the same deck with the limited model, gave t_access 2.1191 against 2.1192 ns, t_sae 1.6683 against 1.6684 ns and vref minus rbl at sae -121.52 against -121.50 mV.
-
-The function and supply_current rows stay on signoff/pending under a reason that starts with 'tool:', and `make -C owncheck` stands in for them in CI. The sign-off's own model is not replaced.
+Two other ways through were tried first and dropped. A Newton-limited build of the same model, with the five branch voltages of PSP103 passed through `$limit(..., "limitlog", 1.0)`, ran both benches to the end, but it is not the model that the sign-off loads. Shorter steps with the kit's model (`trtol=1`, `method=gear reltol=1e-4`, and `method=gear trtol=1`) did not stop on a time step but had not finished when the 30-minute limit of a run ended them. Where the kit's model finished, the limited model gave the same answers (read_access at tt, t_access 2.1191 against 2.1192 ns).
