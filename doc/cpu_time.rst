@@ -61,13 +61,14 @@ sharing the 8 cores. The CPU time is ngspice's total analysis time.
      - 720 s (12.0 minutes)
    * - function, tt, half the step bound (``make half-step``)
      - 925 ns, 73 cycles
-     - HALF_FUNCTION_CPU
+     - 3,596 s (59.9 minutes)
    * - supply_current, tt, half the step bound (``make half-step``)
      - 360 ns, 17 cycles
      - 1,201 s (20.0 minutes)
 
-The function bench sets ``minutes = 90`` in signoff/leoretain.toml, because
-its runs take about 41 CPU-minutes and CI runs it beside the other benches.
+The function bench sets ``minutes = 90`` in signoff/leoretain.toml, 1.5 times
+the CPU time of its run with half the step bound, which leaves room for CI,
+where it runs beside the other benches.
 CI prints the CPU time of its own runs.
 
 The function run is over the 12 CPU-minute budget by about 3.4 times, and it

@@ -6,7 +6,7 @@ What did not fix it: every change to the run moved the failure point and none re
 
 Cause: we followed the Newton iterations of a failing step. At a busy switching edge, with about 20 flip-flops and their word-line and bitline loads moving at once while the step grows, one iterate runs a node voltage away to between 1e4 and 1e8 V. The kit's PSP103 model, compiled with OpenVAF into psp103.osdi, does no limiting of its branch voltages between iterations (the `$limit` of Verilog-A is not used in the kit's source), so it evaluates its junction model at that voltage and returns NaN. ngspice then cuts the step and starts again from the NaN iterate, because OSDI devices have no state of their own to predict from, and every smaller step fails the same way. The failure point is chaotic: it depends on the exact sequence of step sizes, which is why every option moved it.
 
-Fix: the long whole-macro benches (function and supply_current) now run the synchronous part of the logic, leoretain_ctrl_core, in Icarus through ngspice's d_cosim, and keep every kit cell that drives or reads an analog block as transistors: the sense delay line, the precharge-ready and replica-hold delay cells, the phase and row gates, the line buffers and one gate in front of every analog input. This removes the roughly 20 flip-flops that switch at each clock edge from the Newton iterations, which is where the runaway started, and the benches then run to the end under `signoff sim` and `signoff run` with the kit's psp103.osdi. The shorter benches (read_access, retention, footed_ground) keep the logic as transistors.
+Fix: the long whole-macro benches (function and supply_current) now run the synchronous part of the logic, leoretain_ctrl_core, in Icarus through ngspice's d_cosim, and keep every kit cell that drives or reads an analog block as transistors: the sense delay line, the precharge-ready and replica-hold delay cells, the phase and row gates, the line buffers and one gate in front of every analog input. This removes the roughly 20 flip-flops that switch at each clock edge from the Newton iterations, which is where the runaway started, and the benches then run to the end with the kit's psp103.osdi. Under `signoff sim` the function bench read 512 of 512 bits at every corner in 2,333 to 2,456 CPU-seconds a run, and supply_current at tt gave 45.4 uA (schematic, doc/cpu_time.rst). The shorter benches (read_access, retention, footed_ground) keep the logic as transistors.
 
 Two settings go with it. Any XSPICE device makes ngspice use trtol=1 for the whole circuit, so the co-simulated decks set `set xtrtol=3` in .control (7 stopped on a too small time step again). The Icarus shim steps the Verilog in its timescale unit, so leoretain_ctrl.sv starts with `timescale 1ps / 1ps`.
 
