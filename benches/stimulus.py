@@ -154,7 +154,7 @@ PROGRAMS = {"function": function_program, "retention": retention_program,
 
 def flat(node):
     """A cell node as the sign-off's extracted array names it: the flat netlist turns
-    xcell_3_7.q into xcell_3_7_q. owncheck/run_bench.py turns the names back for the schematic."""
+    xcell_3_7.q into xcell_3_7_q."""
     path, name = node.rsplit(".", 1)
     return f"{path}_{name}"
 

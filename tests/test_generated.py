@@ -17,7 +17,6 @@ def load(path):
 netlists = load(ROOT / "cells" / "write_netlists.py")
 stimulus = load(ROOT / "benches" / "stimulus.py")
 array_state = load(ROOT / "benches" / "array_state.py")
-run_bench = load(ROOT / "owncheck" / "run_bench.py")
 
 
 @pytest.mark.parametrize("path, text", [
@@ -47,16 +46,6 @@ def test_array_state_is_generated():
 def test_states_name_the_extracted_nodes():
     line = stimulus.cell_ic("xcell_3_7", 1)
     assert line == ".ic v(xm.xarray.xcell_3_7_q)={vdd*1} v(xm.xarray.xcell_3_7_qb)={vdd*(1-1)}"
-
-
-def test_schematic_names_for_the_own_check():
-    state = (ROOT / "benches" / "stimulus" / "retention_high.inc").read_text()
-    renamed = run_bench.schematic_names(state)
-    assert ".ic v(xm.xarray.xcell_3_7.qb)={vdd}" in renamed
-    assert ".ic v(xm1.xarray.xcell_15_15.q)={vdd}" in renamed
-    assert "xrep_0.q" in renamed or "xrep_0.qb" in renamed
-    assert "_q)" not in renamed and "_qb)" not in renamed
-    assert renamed.count(".ic") == state.count(".ic")
 
 
 def test_array_has_every_cell_once():

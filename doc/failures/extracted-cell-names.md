@@ -6,4 +6,4 @@ Cause: the extracted array is flat. A node that the schematic calls xcell_3_7.q 
 
 What did not work: writing each node under both names. ngspice ignores a missing node with a warning only when the value is a plain number. With a parameter expression such as {vdd*0} it stops on ".ic syntax error".
 
-Fix: benches/stimulus.py names the nodes as the extracted array does, because every bench of the sign-off now simulates it, and the retention and footed_ground benches probe the cells under the same names. owncheck/run_bench.py, which runs the schematic array, copies the stimulus files into its run folder with the schematic's names. layout/draw_array.py labels the replica cells' q and qb on Metal1 in the top cell, so that LVS names them as the schematic does. A `signoff sim --schematic` run of a macro bench now stops on the `.ic` lines, and only the own check runs the schematic array.
+Fix: benches/stimulus.py names the nodes as the extracted array does, because every bench of the sign-off now simulates it, and the retention and footed_ground benches probe the cells under the same names. layout/draw_array.py labels the replica cells' q and qb on Metal1 in the top cell, so that LVS names them as the schematic does. A `signoff sim --schematic` run of a macro bench now stops on the `.ic` lines, so the macro benches run on the extracted array only.
