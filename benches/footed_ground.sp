@@ -1,7 +1,11 @@
-footed_ground: settled cells' ground of the analog macro in retention, all 0 and all 1, from the operating point
+footed_ground: settled cells' ground of the analog macro in retention, all 0 and all 1, from a DC sweep
 
 * The footed ground takes hours to settle at the cold corners, far beyond a
-* transient, so its level is the operating point of the macro in retention.
+* transient, and the plain operating point of the whole array fails to
+* converge. So the ground is held by a source and swept, and the settled
+* level is where the source carries no current, with the footer and clamp
+* taking exactly what the cells leak. The high node of every cell is tied to
+* vdda, where a settled cell holds it, so that each sweep has one solution.
 * The logic is replaced by kit tie-low cells on every output, as the real logic
 * leaves them with ret high and clk stopped low.
 .include $ROOT/benches/retained_logic.spice
@@ -42,15 +46,17 @@ xm1 clk rst_n ret ce we addr0 addr1 addr2 addr3
 + dout1_8 dout1_9 dout1_10 dout1_11 dout1_12 dout1_13 dout1_14 dout1_15
 + vref vdda vddd 0 leoretain
 
-* The operating point holds the high node of every cell at vdd and leaves the
-* rest free, so it is the settled retention state. The transient then releases
-* the cells and shows that they keep their state at that ground.
-.include $ROOT/benches/stimulus/retention_high.inc
+* sweep sources on the cells' grounds, each swept while the other holds
+vground0 xm.xarray.vgnd 0 0.15
+vground1 xm1.xarray.vgnd 0 0.15
+
+* high nodes, 0 V sources from vdda
+.include $ROOT/benches/stimulus/footed_ground_state.inc
 .option klu
 
 .control
 set num_threads=1
-save xm.xarray.vgnd xm1.xarray.vgnd vdda
+save vground0#branch vground1#branch vdda
 let row = 0
 while row lt 16
   let column = 0
@@ -63,27 +69,34 @@ while row lt 16
   end
   let row = row + 1
 end
-tran 0.1n 20n
-rusage time
 
-let supply = v(vdda)[0]
-let band = 0.1 * supply
 let railed = 1
-let state = 0
+let crossed = 1
 let worst_ground = 0
+let state = 0
 while state lt 2
   if state eq 0
     set m = xm
+    dc vground0 0 0.3 0.002
   else
     set m = xm1
+    dc vground1 0 0.3 0.002
   end
-  let ground = v({$m}.xarray.vgnd)[length(time) - 1]
-  let moved = ground - v({$m}.xarray.vgnd)[0]
+  set s = $&state
+  let supply = v(vdda)[0]
 
-  * After the release every latch must still be decided: the high node within
-  * 10% of vdd of vdda and the low node under half of vdd. The low node of a
-  * LECTOR cell sits above vgnd by the drop of its NMOS LECTOR device, which
-  * passes the off pull-up's current in subthreshold, so it is printed as lift.
+  * the source sinks the cells' leakage below the settled level and feeds
+  * the clamp above it
+  let ground = -1
+  meas dc ground when i(vground{$s})=0 cross=1
+  if (ground le 0) or (ground ge 0.3)
+    let crossed = 0
+  end
+
+  * Every latch must be decided at that level: its own low node, driven from
+  * the tied high node, under half of vdd. The low node of a LECTOR cell sits
+  * above vgnd by the drop of its NMOS LECTOR device, which passes the off
+  * pull-up's current in subthreshold, so it is printed as lift.
   let lift = 0
   let row = 0
   while row lt 16
@@ -91,16 +104,14 @@ while state lt 2
     while column lt 16
       set r = $&row
       set c = $&column
-      let q = v({$m}.xarray.xcell_{$r}_{$c}.q)[length(time) - 1]
-      let qb = v({$m}.xarray.xcell_{$r}_{$c}.qb)[length(time) - 1]
       if state eq 0
-        let low = q
-        let high = qb
+        set n = q
       else
-        let low = qb
-        let high = q
+        set n = qb
       end
-      if (low gt supply / 2) or (high lt supply - band)
+      let low = -1
+      meas dc low find v({$m}.xarray.xcell_{$r}_{$c}.{$n}) when i(vground{$s})=0 cross=1
+      if (low lt 0) or (low gt supply / 2)
         let railed = 0
       end
       let lift = (lift + (low - ground) + abs(lift - (low - ground))) / 2
@@ -109,18 +120,17 @@ while state lt 2
     let row = row + 1
   end
 
-  set s = $&state
   echo "vgnd_{$s}_v = $&ground"
-  echo "vgnd_{$s}_moved_v = $&moved"
   echo "low_node_lift_{$s}_v = $&lift"
   let worst_ground = (worst_ground + ground + abs(worst_ground - ground)) / 2
   let state = state + 1
 end
+rusage time
 
-if railed
+if railed and crossed
   echo "vgnd_v = $&worst_ground"
 else
-  echo "error: a latch lost its state after the release, no vgnd_v"
+  echo "error: no settled level below 0.3 V, or a latch is undecided there; no vgnd_v"
 end
 .endc
 .end

@@ -10,15 +10,36 @@ retention: whole macro holds all 0, then all 1, with ret high and the clock stop
 .include $ROOT/benches/stimulus/retention_state.inc
 
 * One block of each kind in its retention bias on a supply of its own, for the
-* shares. The array's share is what is left of the macro's current.
+* shares, and sixteen sense amplifiers on one sense_timing. The array's share
+* is what is left of the macro's current.
 vshare_wl share_wl 0 {vdd}
 xshare_wl share_low share_low share_wwl share_rwl share_wl 0 wl_driver
 vshare_wd share_wd 0 {vdd}
 xshare_wd share_low share_low share_low share_wd share_wd 0 write_driver
+vshare_timing share_timing 0 {vdd}
+xshare_timing share_low share_low share_iso_b share_pre_b_latch share_tail_on share_head_b share_vdd_out share_timing 0 sense_timing
 vshare_sa share_sa 0 {vdd}
-xshare_sa share_low share_low share_sa vref share_q share_qb share_sa 0 sense_amp
-xshare_q share_q_load share_q vbench 0 sg13g2_inv_1
-xshare_qb share_qb_load share_qb vbench 0 sg13g2_inv_1
+.subckt share_column iso_b pre_b_latch tail_on head_b vref vdd_out vdd vbench
+xamp iso_b pre_b_latch tail_on head_b vdd vref q qb vdd_out vdd 0 sense_amp
+xload_q q_load q vbench 0 sg13g2_inv_1
+xload_qb qb_load qb vbench 0 sg13g2_inv_1
+.ends
+xshare_sa0 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa1 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa2 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa3 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa4 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa5 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa6 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa7 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa8 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa9 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa10 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa11 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa12 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa13 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa14 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
+xshare_sa15 share_iso_b share_pre_b_latch share_tail_on share_head_b vref share_vdd_out share_sa vbench share_column
 vshare_low share_low_n 0 {vdd}
 xshare_low share_low share_low_n vbench 0 sg13g2_inv_1
 
@@ -42,7 +63,15 @@ while row lt 16
 end
 
 * supplies, and the read-back outputs
-save vdda#branch vdda xm.xarray.vgnd vshare_wl#branch vshare_wd#branch vshare_sa#branch
+save vdda#branch vddd#branch vdda xm.xarray.vgnd vshare_wl#branch vshare_wd#branch vshare_sa#branch vshare_timing#branch
+
+* latch nodes of every sense amplifier, held at vdda by their precharge
+let column = 0
+while column lt 16
+  set c = $&column
+  save xm.xsa_{$c}.latch_rbl xm.xsa_{$c}.latch_ref
+  let column = column + 1
+end
 let index = 0
 while index lt 16
   set i = $&index
@@ -58,7 +87,9 @@ let start = 1.6e-6
 let stop = 2.1e-6
 let early = 1.1e-6
 let worst_total = 0
+let worst_logic = 0
 let worst_ground = 0
+let latch_low = 10
 let correct = 0
 let railed = 1
 let settled = 1
@@ -78,17 +109,42 @@ while state lt 2
     let settled = 0
   end
 
-  * 17 word-line drivers, 16 write drivers, 16 sense amplifiers
+  * logic supply, settled alike
+  meas tran logic avg vddd#branch from=$&start to=$&stop
+  meas tran logic_early avg vddd#branch from=$&early to=$&start
+  let logic = -logic
+  let logic_drift = abs(-logic_early / logic - 1)
+  if logic_drift gt 0.05
+    let settled = 0
+  end
+
+  * 17 word-line drivers, 16 write drivers, 16 sense amplifiers and their sense_timing
   meas tran one_wl avg vshare_wl#branch from=$&start to=$&stop
   meas tran one_wd avg vshare_wd#branch from=$&start to=$&stop
-  meas tran one_sa avg vshare_sa#branch from=$&start to=$&stop
+  meas tran all_sa avg vshare_sa#branch from=$&start to=$&stop
+  meas tran timing avg vshare_timing#branch from=$&start to=$&stop
   let wl = -17 * one_wl
   let wd = -16 * one_wd
-  let sa = -16 * one_sa
-  let rest = total - wl - wd - sa
+  let sa = -all_sa
+  let timing = -timing
+  let rest = total - wl - wd - sa - timing
+
+  * sense latch nodes within 10% of vdd of vdda
+  let column = 0
+  while column lt 16
+    set c = $&column
+    meas tran node_rbl find v(xm.xsa_{$c}.latch_rbl) at=$&stop
+    meas tran node_ref find v(xm.xsa_{$c}.latch_ref) at=$&stop
+    let latch_low = (latch_low + node_rbl - abs(latch_low - node_rbl)) / 2
+    let latch_low = (latch_low + node_ref - abs(latch_low - node_ref)) / 2
+    let column = column + 1
+  end
 
   * every storage node within 10% of vdd of its own rail, vgnd or vdda
   let band = 0.1 * supply
+  if latch_low lt supply - band
+    let railed = 0
+  end
   let row = 0
   while row lt 16
     let column = 0
@@ -144,22 +200,31 @@ while state lt 2
   let na_rest = rest * 1e9
   echo "i_wl_driver_{$s}_na = $&na_wl"
   echo "i_write_driver_{$s}_na = $&na_wd"
+  let na_timing = timing * 1e9
+  let ua_logic = logic * 1e6
   echo "i_sense_amp_{$s}_na = $&na_sa"
+  echo "i_sense_timing_{$s}_na = $&na_timing"
+  echo "i_logic_{$s}_ua = $&ua_logic"
   echo "i_array_precharge_{$s}_na = $&na_rest"
   echo "settle_drift_{$s} = $&drift"
+  echo "logic_settle_drift_{$s} = $&logic_drift"
   let worst_total = (worst_total + total + abs(worst_total - total)) / 2
+  let worst_logic = (worst_logic + logic + abs(worst_logic - logic)) / 2
   let worst_ground = (worst_ground + ground + abs(worst_ground - ground)) / 2
   let state = state + 1
 end
 
 rusage time
 let worst_ua = worst_total * 1e6
+let logic_ua = worst_logic * 1e6
 echo "vgnd_v = $&worst_ground"
+echo "sa_latch_low_v = $&latch_low"
 echo "retention_bits_correct = $&correct"
 if railed and settled
   echo "i_retention_ua = $&worst_ua"
+  echo "i_logic_retention_ua = $&logic_ua"
 else
-  echo "error: a storage node is more than 10% of vdd from its rail, or the current has not settled; no i_retention_ua"
+  echo "error: a storage or sense latch node is more than 10% of vdd from its rail, or a current has not settled; no i_retention_ua"
 end
 .endc
 .end

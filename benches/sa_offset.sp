@@ -1,4 +1,4 @@
-* Sense-amplifier input offset by bisection on the rbl level
+* Sense-amplifier input offset by bisection on the rbl level, among fifteen other columns
 
 .param delta=0
 
@@ -17,24 +17,59 @@ vrbl rbl_src 0 pwl(0 {vdd} 0.6n {vdd} 1.1n {vdd-0.15+delta})
 rrbl rbl_src rbl 10k
 crbl rbl 0 15f
 
-* samp 0.5 to 4.5 ns, sae 3.5 to 6 ns, both through kit inverters
+* samp 0.5 to 4.5 ns, sae 3.5 to 6 ns, through kit inverters as strong as the logic's line buffers
 vsamp samp_n 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 4.5n 0 4.55n {vdd})
 vsae sae_n 0 pwl(0 {vdd} 3.5n {vdd} 3.55n 0 6n 0 6.05n {vdd})
-xdrv_samp samp samp_n vdrv 0 sg13g2_inv_1
-xdrv_sae sae sae_n vdrv 0 sg13g2_inv_1
+xdrv_samp samp samp_n vdrv 0 sg13g2_inv_4
+xdrv_sae sae sae_n vdrv 0 sg13g2_inv_4
 
-xdut samp sae rbl vref q qb vdd 0 sense_amp
+* one sense_timing for sixteen columns, with the macro's wire estimates on its lines
+xtiming samp sae iso_b pre_b_latch tail_on head_b vdd_out vdd 0 sense_timing
+cwire_samp samp 0 12.5f
+cwire_sae sae 0 12.5f
+cwire_iso_b iso_b 0 12.5f
+cwire_pre_b_latch pre_b_latch 0 12.5f
+cwire_tail_on tail_on 0 12.5f
+cwire_head_b head_b 0 12.5f
+cwire_vdd_out vdd_out 0 12.5f
 
-* output loads
+xdut iso_b pre_b_latch tail_on head_b rbl vref q qb vdd_out vdd 0 sense_amp
+
+* output loads as in the macro: the data-out register's input and its wire on q, a kit inverter on qb
 xload_q q_next q vdrv 0 sg13g2_inv_1
 xload_qb qb_next qb vdrv 0 sg13g2_inv_1
-cwire_q q 0 10f
-cwire_qb qb 0 10f
+cwire_q q 0 6.9f
+
+* fifteen other columns reading a precharged bitline
+.subckt column iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv
+vrbl rbl_src 0 {vdd}
+rrbl rbl_src rbl 10k
+crbl rbl 0 15f
+xamp iso_b pre_b_latch tail_on head_b rbl vref q qb vdd_out vdd 0 sense_amp
+xload_q q_next q vdrv 0 sg13g2_inv_1
+xload_qb qb_next qb vdrv 0 sg13g2_inv_1
+cwire_q q 0 6.9f
+.ends
+xcolumn1 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn2 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn3 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn4 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn5 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn6 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn7 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn8 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn9 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn10 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn11 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn12 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn13 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn14 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
+xcolumn15 iso_b pre_b_latch tail_on head_b vref vdd_out vdd vdrv column
 
 .control
 save v(q) v(qb) v(rbl) v(vref) v(sae)
-let low = -0.1
-let high = 0.1
+let low = -0.06
+let high = 0.06
 let gap_low = 0
 let gap_high = 0
 let reads_high = 0
@@ -42,11 +77,11 @@ let reads_low = 0
 
 * The input is read at 3.45 ns, just before sae starts to rise, and the decision
 * at 5.9 ns, after samp has fallen and before sae falls.
-repeat 10
+repeat 8
   let mid = (low + high) / 2
   alterparam delta = $&mid
   reset
-  tran 5p 6.5n
+  tran 10p 6.5n 0 10p
   meas tran q_end find v(q) at=5.9n
   meas tran qb_end find v(qb) at=5.9n
   meas tran rbl_level find v(rbl) at=3.45n
@@ -68,7 +103,7 @@ if reads_high * reads_low > 0
   let offset = 1000 * (gap_low + gap_high) / 2
   echo "offset_mv = $&offset"
 else
-  echo "error: the decision did not flip between -100 and +100 mV"
+  echo "error: the decision did not flip between -60 and +60 mV"
 end
 rusage time
 quit

@@ -82,6 +82,10 @@ def logic_net(port):
     return port
 
 
+# lines from sense_timing across the sixteen sense amplifiers, in port order
+SENSE_LINES = ("iso_b", "pre_b_latch", "tail_on", "head_b", "vdd_out")
+
+
 def macro():
     row_width = BITS * CELL_WIDTH_UM
     lines = [HEADER,
@@ -97,14 +101,16 @@ def macro():
     for row in range(WORDS):
         lines.append(f"xwl_{row} wen_row{row} ren_row{row} wwl{row} rwl{row} vdda vss wl_driver")
     lines.append("xwl_rep rep_wen rep_ren rep_wwl rep_rwl vdda vss wl_driver")
+    lines += ["", "* enable sequence of all sixteen sense amplifiers",
+              f"xsense_timing samp sae {' '.join(SENSE_LINES)} vdda vss sense_timing"]
     lines += ["", "* column periphery"]
     for col in range(BITS):
         lines.append(f"xpre_{col} pre_b bl{col} blb{col} rbl{col} vdda precharge")
         lines.append(f"xwd_{col} wen wd{col} wdb{col} bl{col} blb{col} vss write_driver")
-        lines.append(f"xsa_{col} samp sae rbl{col} vref sa_q{col} sa_qb{col} vdda vss sense_amp")
+        lines.append(f"xsa_{col} {' '.join(SENSE_LINES[:4])} rbl{col} vref sa_q{col} sa_qb{col} vdd_out vdda vss sense_amp")
         lines.append(f"xsaload_{col} sa_qb_load{col} sa_qb{col} vddd vss sg13g2_inv_1   $ matches the logic's input on sa_q")
     lines += ["", "* estimated wire loads of the lines across the columns"]
-    for net in ("pre_b", "wen", "samp", "sae", "vref", "foot"):
+    for net in ("pre_b", "wen", "samp", "sae", "vref", "foot") + SENSE_LINES:
         lines.append(f"cw_{net} {net} vss {wire_ff(row_width)}")
     for col in range(BITS):
         lines.append(f"cw_sa_q{col} sa_q{col} vss {wire_ff(40)}")
