@@ -33,8 +33,8 @@ let stop = 114e-9
 * Accesses start at 20, 40, 60, 80 and 100 ns: word 15 written 0xff00 over
 * 0x00ff and read, written 0x00ff and read, then word 14 (0xff00, settled) read.
 * Columns 0 to 7 read a 0 just written in the first read, 8 to 15 in the second.
-let read_zero = 1
-let read_one = 1
+let read_zero = 10
+let read_one = 10
 let correct = 0
 let timed = 1
 let read = 1

@@ -72,6 +72,28 @@ the schematic, one thread each; up to seven runs shared the 8 cores):
 
 CI prints the CPU time of its own runs.
 
+The short benches with the kit's model (``signoff sim``, schematic, one
+thread each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - CPU time
+   * - access_timing, each corner, gear, 20 ps step bound
+     - 114 ns, five accesses
+     - 670 to 765 s
+   * - read_after_write, ss_cold, 20 ps step bound
+     - 36 ns, 50 samples
+     - about 32 s a sample
+   * - retention, ff_hot
+     - 2 x 2.2 us
+     - 251 s
+   * - read_access, ss_cold
+     - 140 ns
+     - 247 s
+
 The function run is still over the 12 CPU-minute budget, by 2.5 to 3.7 times, and it sets the wall time of CI (45 and 40 minutes in two CI runs on a clean clone, against the 30 aimed at). Its
 time per simulated nanosecond, about 2 s, is set by the Newton iterations at
 each clock edge, so a still faster clock would cut it only in proportion to

@@ -6,7 +6,9 @@ specification and the plan. Each finding below came with a failing case that
 was worked by hand. The table keeps the case, its severity, the fix that the
 design carries, the test or run that covers it and where it stands now.
 Findings R1 to R10 come from the first review, S1 to S3 from a second reading
-of the plan and the specification.
+of the plan and the specification, R11 to R19 from a review of the first cut,
+and R20 to R24 from a review of the changed plan. Figures of the first cut
+that later changes moved are given as they stand now, with their run.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +57,11 @@ of the plan and the specification.
      - read_access runs the whole macro with the logic's own delay line.
        The model is not built yet.
      - read_access row, vref minus rbl printed at sae.
-     - Fixed for the transistors. read_access 2.76 ns at ss_cold with the logic delay line (schematic); vref minus rbl at sae is 130 mV for a 1 and 926 mV for a 0. The model is not built yet.
+     - Fixed for the transistors. read_access 3.095 ns at ss_cold with the
+       logic's delay line and the shared sense_timing; vref minus rbl at sae
+       is 126.4 mV for a 1 and 916.8 mV for a 0 (``signoff sim
+       signoff/leoretain.toml read_access --corner ss_cold``, schematic). The
+       model is not built yet.
    * - R5
      - ff_hot. Tail on before isolation off pulls charge from vref; fifteen
        discharging columns push current into vref before sae.
@@ -108,15 +114,167 @@ of the plan and the specification.
      - Timed first, then cut.
      - doc/cpu_time.rst; CI prints each bench's CPU time.
      - Open. Cut to 925 ns of simulated time, the function run takes 30 to 44 CPU-minutes at tt with the Newton-limited model, 2.5 to 3.7 times the budget; with the kit's model it stops on a too small time step (doc/cpu_time.rst, doc/failures/psp103-newton-runaway.md).
+   * - R11
+     - ss_cold. A 0 written over a 1 and read in the next cycle left rbl
+       only 30 mV under vref at sae. The write leaves qb near vdd minus a
+       threshold, and the PMOS LCT restores it in subthreshold.
+     - high
+     - PMOS LCT of 0.3/0.5 um in place of 0.15/0.13 um. Its long channel
+       has the lower threshold, so it restores the node within the cycle
+       (doc/failures/read-after-write-restore.md).
+     - access_timing at every corner (read_after_write_macro row);
+       read_after_write with 50 samples at ss_cold (read_after_write row).
+     - Fixed. access_timing gives @@AT_RAW@@ (schematic). The cost in hold
+       current, hold margin and retention is in doc/read_after_write.rst.
+   * - R12
+     - The sense delay line is fixed and does not track the read current.
+       sae came 5.6 times later than a settled cell needed at ss_cold and 9
+       times later at fs_hot.
+     - medium
+     - The delay line stays. With the restore fixed the margin no longer
+       depends on a late sae, and every corner keeps its development well
+       inside the delay. The replica read column was not needed.
+     - access_timing prints t_sae_ns, t_development_ns and
+       sae_over_development at every corner.
+     - Measured. sae over the settled development time is @@AT_RATIO@@
+       (access_timing, schematic).
+   * - R13
+     - tt. Whole-macro transients with the logic as transistors stop on
+       "timestep too small" with the kit's PSP103.
+     - high
+     - The long benches co-simulate the logic in Icarus, with the kit's
+       timing cells and input gates as transistors. The short benches keep
+       the logic as transistors and use gear integration.
+     - function_typical and function_corners under signoff run with the
+       kit's model.
+     - Open. The co-simulated function bench is not in this version, so
+       the 'tool:' rows stay on signoff/pending. access_timing, with the
+       logic as transistors and gear, finished at every corner.
+   * - R14
+     - The footed_ground figure came from ngspice's transient fallback after
+       the operating point failed (0.216 V at sf_cold, against 0.160 V from
+       a DC sweep).
+     - medium
+     - The bench sweeps the cells' ground with a source and takes the level
+       where that source carries no current, with each cell's high node tied
+       to vdda (doc/failures/footed-ground-transient-fallback.md).
+     - footed_ground row at every corner; sf, 1.08 V, 125 C outside CI
+       (doc/crossings.rst).
+     - Fixed. Worse of all 0 and all 1: 0.085 V (tt), 0.160 V (ss_cold),
+       0.093 V (ff_hot), 0.162 V (sf_cold) and 0.079 V (fs_hot), and
+       0.087 V at sf, 1.08 V, 125 C (footed_ground bench, schematic, no
+       transient fallback in any log). At ff_hot the retention transient
+       settles at the same 0.093 V.
+   * - R15
+     - ff_hot, idle. Each sense amplifier carried its own enable sequence,
+       23 of its 39 devices and 118 nA of leakage over sixteen columns.
+     - medium
+     - One sense_timing block drives the isolation, latch precharge, tail
+       and head lines and the output header of all sixteen columns.
+       sense_amp keeps 15 devices per column.
+     - retention shares; sa_offset and access_timing with the shared lines.
+     - Fixed. At ff_hot in retention the sixteen sense amplifiers draw
+       39.0 nA and sense_timing 36.3 nA, against 147 nA for the first cut's
+       sense amplifiers. sa_offset over 50 samples at tt has a sigma of
+       7.35 mV and a mean of 0.77 mV. read_access at ss_cold went from
+       2.900 to 3.095 ns (all schematic).
+   * - R16
+     - ret rises and falls with the clock stopped, and the guard register,
+       sampled only on rising edges, lets the first access in at once.
+     - medium
+     - Set the guard asynchronously from ret and release it on the clock.
+     - Icarus sequences of ret with the clock stopped.
+     - Open. The logic in this version still samples ret on the clock, and
+       the Icarus bench is not built. Listed on signoff/pending.
+   * - R17
+     - tt and ss at 125 C. With a 10 ns step bound the retention bench's
+       latch decided within one step, against the input difference.
+     - high
+     - Every bench that senses bounds the step during sensing.
+     - Each sensing bench once more with half its bound, outside CI.
+     - Partly fixed. access_timing and read_after_write bound the step at
+       20 ps over the whole run. The retention bench keeps its 10 ns bound
+       and its readback row runs at ff_hot only, and the half-bound runs
+       are not done. Listed on signoff/pending.
+   * - R18
+     - ff_hot, ret high. The logic supply drew 6.09 uA beside 0.859 uA on
+       vdda, and no figure showed it.
+     - low
+     - The retention bench prints the logic supply's settled current.
+     - retention prints i_logic_retention_ua.
+     - Fixed. i_logic_retention_ua is 6.24 uA at ff_hot beside 0.799 uA on
+       vdda (retention bench, schematic).
+   * - R19
+     - ff_hot. The hold ratio of 0.6 is out of reach for LECTOR on sg13_lv,
+       because the stack saves only the DIBL of the off pull-down.
+     - high
+     - None within the specification's topology. The row stays printed as
+       unmet with three recorded attempts.
+     - hold_ratio row with its out_of_reach records.
+     - Out of reach. The longer PMOS LCT of R11 moved the ratio to 1.060 at
+       ff_hot (hold_ratio bench, schematic), still over 0.6. Pending with its
+       best figure.
+   * - R20
+     - ss_cold, read after write under mismatch. The worst of 50 samples
+       can lose several times its read current.
+     - high
+     - The restore path is sized against the worst sample (R11). Two
+       attempts are recorded in doc/attempts/read_after_write_1.md and
+       _2.md.
+     - read_after_write, 50 samples at ss_cold, project row at 135 mV.
+     - Fixed. The worst of 50 samples keeps 878.1 mV (sample 22), where the
+       first attempt left 17.6 mV (schematic).
+   * - R21
+     - A whole-macro read-after-write bench with transistor logic is long
+       and can stop on a too small time step.
+     - high
+     - access_timing presets the old words with .ic, clocks the reset
+       synchroniser at 4 ns, and needs five accesses (114 ns) with gear.
+       The mismatch samples run on the one-column deck.
+     - access_timing finishes at every corner under signoff.
+     - Fixed. access_timing finished at every corner under ``signoff sim``
+       with the kit's model, in 695 to 765 CPU-seconds a corner (schematic).
+   * - R22
+     - ff_hot. The array's retention share was set below what the cells
+       measure, and sense_timing had no line.
+     - medium
+     - The retention bench prints the share of sense_timing beside those
+       of the other blocks, and the array's share is what remains.
+     - retention shares.
+     - Fixed in the bench. At ff_hot, state 0: word-line drivers 133.6 nA,
+       write drivers 14.6 nA, sense amplifiers 39.0 nA, sense_timing
+       36.3 nA, array with precharge 575.6 nA, 0.799 uA in all (retention
+       bench, schematic). The array is still over its 0.45 uA share, and
+       the stretch row (0.7 uA) is missed.
+   * - R23
+     - CI takes about 40 minutes against the 30 aimed at.
+     - medium
+     - Each run is cut where it can be. The function run stays one deck.
+     - CI prints its wall time and each run's CPU time.
+     - Open. access_timing adds about 11 to 12 CPU-minutes a corner and
+       read_after_write about 25 CPU-minutes for 50 samples.
+   * - R24
+     - ret high, clock stopped, a reset at key-off. The footer stays on,
+       and the macro draws about 2.3 uA at ff_hot.
+     - medium
+     - The footer follows ret during reset.
+     - Icarus sequence of a reset in retention with the clock stopped.
+     - Open. The logic in this version turns the footer on in reset.
+       Listed on signoff/pending.
    * - S1
      - sf corner, 1.08 V, ret high for hours. Off PMOS pull-ups feed the
        footed ground and only the off footer drains it, so the ground can
        rise far past 0.25 V while every row passes.
      - high
-     - A diode-connected NMOS clamp (4/0.5 um) across the footer. The footed_ground bench takes the settled ground from the operating point at every corner and releases the cells to check that they hold.
+     - A diode-connected NMOS clamp (4/0.5 um) across the footer. The
+       footed_ground bench takes the settled ground at every corner and
+       checks that every cell holds its state there.
      - footed_ground bench at every corner (footed_ground row);
        retention bench readback at ff_hot (retention_readback row).
-     - Held for the plan: with the footer alone the ground went to 1.18 V at ff_hot, and with a first 2/0.13 um clamp to 0.333 V at sf_cold. Fixed with the 4/0.5 um clamp: at most 0.216 V, at sf_cold, in the footed_ground bench (schematic). Readback after retention runs at ff_hot only, and the other corners are on signoff/pending.
+     - Fixed with the 4/0.5 um clamp (with the footer alone the ground went
+       to 1.18 V at ff_hot). The footed_ground bench now takes the level from
+       a DC sweep (R14), at most 0.162 V at sf_cold. Readback after retention runs at ff_hot only
+       (96 of 96 bits), and the other corners are on signoff/pending.
    * - S2
      - Read a word, then raise ret. Latch nodes float and bias the 32
        output inverters on.
@@ -124,7 +282,11 @@ of the plan and the specification.
      - Latch nodes held at vdda by PMOS while samp and sae are low.
      - retention bench reads a word just before ret rises and takes the
        settled current.
-     - Already handled by the sense amplifier (latch nodes precharged while samp and tail_on are low). The retention bench reads word 15 as ret rises and takes the settled current.
+     - Already handled. sense_timing holds pre_b_latch low while samp and
+       sae are low, so the precharge PMOS of every latch node conducts. The
+       retention bench reads word 15 as ret rises and checks every latch
+       node against vdda: the lowest was 1.320 V at ff_hot (``signoff sim
+       signoff/leoretain.toml retention --corner ff_hot``, schematic).
    * - S3
      - ret raised just after the clock edge that accepts the last write
        cuts that write short.

@@ -26,30 +26,31 @@ leoretain is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on domain
 
 ## Results
 
-Every figure is from the schematic (there is no layout yet). "CI" marks a figure of the `signoff run signoff/leoretain.toml` inside `.ci/run` on a clean clone; "by hand" marks the own check with the Newton-limited model (owncheck/), which stands in for the rows that the sign-off cannot finish (doc/failures/psp103-newton-runaway.md).
+Every figure is from the schematic (there is no layout yet). "CI" marks a figure of the `signoff run signoff/leoretain.toml` inside `.ci/run` on a clean clone; "by hand" marks either `signoff sim signoff/leoretain.toml BENCH --corner CORNER` with the kit's model or, for the function and supply rows, the own check with the Newton-limited model (owncheck/), which stands in for the rows that the sign-off cannot finish (doc/failures/psp103-newton-runaway.md).
 
 | Row | Limit | Corner | Figure | Status | Run |
 |---|---|---|---|---|---|
-| retention_current | at most 2 uA | ff_hot | 0.871 uA | met | CI |
-| retention_current_stretch | at most 0.7 uA | ff_hot | 0.871 uA | missed (stretch) | CI |
-| hold_ratio | at most 0.6 | ff_hot | 1.124 | not met, pending (three recorded attempts, best 1.03: doc/lct_sweep.rst) | CI |
-| hold_ratio_stretch | at most 0.3 | ff_hot | 1.124 | missed (stretch) | CI |
-| read_access | at most 5 ns | ss_cold | 2.900 ns | met | CI |
-| hold_snm, worst of 50 samples at 1.08 V | at least 80 mV | each | 208.1 (tt), 169.1 (ss_cold), 95.9 (ff_hot), 131.2 (sf_cold), 150.8 mV (fs_hot) | met | CI |
-| sa_offset, sigma of 50 samples | at most 15 mV | tt | 8.12 mV | met | CI |
+| retention_current | at most 2 uA | ff_hot | 0.799 uA (logic supply 6.24 uA) | met | by hand |
+| retention_current_stretch | at most 0.7 uA | ff_hot | 0.799 uA | missed (stretch) | by hand |
+| hold_ratio | at most 0.6 | ff_hot | 1.060 | not met, pending (three recorded attempts, best 1.03: doc/lct_sweep.rst) | by hand |
+| hold_ratio_stretch | at most 0.3 | ff_hot | 1.060 | missed (stretch) | by hand |
+| read_access | at most 5 ns | ss_cold | 3.095 ns | met | by hand |
+| hold_snm, worst of 50 samples at 1.08 V | at least 80 mV | each | 165.0 (tt), 150.4 (ss_cold), 127.5 (ff_hot), 130.9 (sf_cold), 207.0 mV (fs_hot) | met | by hand |
+| sa_offset, sigma of 50 samples | at most 15 mV | tt | 7.35 mV | met | by hand |
 | supply_current | at most 250 uA | tt | 46.3 uA (logic supply 110 uA) | pending, 'tool:' row; met by hand | by hand, in CI (`make -C owncheck supply_current_tt`) |
 | function_typical | at least 512 bits | tt | 512 bits; single words 32 of 32; least gap 0.555 ns; vref excursion 8.5 mV | pending, 'tool:' row; met by hand | by hand, in CI (`make function`) |
 | function_corners | at least 512 bits | each | 512 at every corner | pending, 'tool:' row; met by hand | by hand, `owncheck/run_bench.py function CORNER` |
 | model_access_error | at most 15% | tt | none | not built, pending | |
 | logic_failures, logic_checks, reset_unknowns | 0 failures, 32 checks, 0 unknowns | | none | not built, pending | |
 | flow_* (setup and hold slack, violations) | at least 0 ns, 0 violations | | none | not built, pending | |
-| footed_ground (project) | at most 0.25 V | each | 0.084 (tt), 0.153 (ss_cold), 0.093 (ff_hot), 0.216 (sf_cold), 0.077 V (fs_hot) | met | CI |
-| retention_readback (project) | at least 96 bits | ff_hot | 96 | met | CI |
+| footed_ground (project) | at most 0.25 V | each | 0.085 (tt), 0.160 (ss_cold), 0.093 (ff_hot), 0.162 (sf_cold), 0.079 V (fs_hot) | met | by hand |
+| retention_readback (project) | at least 96 bits | ff_hot | 96 | met | by hand |
 | wl_precharge_gap (project) | above 0 ns | each | 0.555 (tt), 0.825 (ss_cold), 0.423 (ff_hot), 0.637 (sf_cold), 0.669 ns (fs_hot) | pending, 'tool:' row; met by hand | by hand |
 | single_word_bits (project) | at least 32 bits | each | 32 at every corner | pending, 'tool:' row; met by hand | by hand |
-| sa_offset_mean (project), mean of 50 samples | within 10 mV | tt | -1.42 mV | met | CI |
+| sa_offset_mean (project), mean of 50 samples | within 10 mV | tt | 0.77 mV | met | by hand |
+| read_after_write (project), worst of 50 samples | at least 135 mV | ss_cold | 878.1 mV | met | by hand |
 
-"CI" is the run of `.ci/run` on a clean clone on 2026-12-25 (two runs gave the same figures; the second took 40 minutes of wall time). The by-hand corner runs are the own check at each corner after the last design change, on the same day. The footed_ground bench's operating point converged only through ngspice's transient fallback, which signoff notes; the bench then releases the cells for 20 ns and checks that every latch kept its state.
+"CI" is the run of `.ci/run` on a clean clone on 2026-12-25 (two runs gave the same figures; the second took 40 minutes of wall time). The `signoff sim` runs were made after the sense amplifiers' enable sequence moved into the shared sense_timing block and the PMOS LECTOR devices became 0.3/0.5 um (doc/read_after_write.rst). The function and supply figures by hand predate both changes. The footed_ground bench takes the settled ground from a DC sweep of the cells' ground that converges (doc/failures/footed-ground-transient-fallback.md).
 
 What is not met or not built is listed, with its reason, in signoff/pending.
 
@@ -94,4 +95,4 @@ The tests, the extractor's pytest cases and then `signoff run signoff/leoretain.
 | characterization/ | Off-current sweep and LECTOR size sweep (make targets) |
 | owncheck/ | Newton-limiting patch for the kit's PSP103 source and the by-hand runs of the whole-macro benches that stand in for the 'tool:' rows |
 | signoff/ | Configuration, the locked limits and the pending list |
-| doc/ | Design review table, off-current table, CPU times, design failures |
+| doc/ | Design review table, off-current table, CPU times, read after write, crossings, design failures |

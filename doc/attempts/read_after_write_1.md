@@ -2,7 +2,7 @@
 
 Change: both PMOS LECTOR devices of lector_cell went from 0.15/0.13 um to 0.15/0.5 um, with every other device at its size in the cell.
 
-Why: a 0 written over a 1 leaves qb at about vdd minus an NMOS threshold, and only the pull-up and the PMOS LECTOR device restore it before the read in the next cycle. The PMOS LECTOR device sees a source-gate voltage of about one NMOS threshold, so at -40 C the 0.13 um device, with its higher threshold, restored in subthreshold. The halo implants give a 0.5 um channel a lower threshold.
+Why: a 0 written over a 1 leaves qb at about vdd minus an NMOS threshold, and only the pull-up and the PMOS LECTOR device restore it before the read in the next cycle. The PMOS LECTOR device sees a source-gate voltage of about one NMOS threshold, so at -40 C the 0.13 um device, with its higher threshold, restored in subthreshold. At the low drain voltage of the restore the halo implants give a 0.5 um channel the lower threshold.
 
 Run: `signoff sim signoff/leoretain.toml read_after_write --corner ss_cold`, 50 fixed-seed mismatch samples on the schematic, and the same run with `--samples 0` for the nominal cell.
 
