@@ -83,7 +83,7 @@ thread each):
      - CPU time
    * - access_timing, each corner, gear, 20 ps step bound
      - 114 ns, five accesses
-     - 670 to 765 s
+     - 655 to 765 s
    * - read_after_write, ss_cold, 20 ps step bound
      - 36 ns, 50 samples
      - about 32 s a sample

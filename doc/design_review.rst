@@ -124,7 +124,9 @@ that later changes moved are given as they stand now, with their run.
        (doc/failures/read-after-write-restore.md).
      - access_timing at every corner (read_after_write_macro row);
        read_after_write with 50 samples at ss_cold (read_after_write row).
-     - Fixed. access_timing gives @@AT_RAW@@ (schematic). The cost in hold
+     - Fixed. access_timing keeps 1030.7 (tt), 915.9 (ss_cold), 1130.2
+       (ff_hot), 911.5 (sf_cold) and 911.2 mV (fs_hot), and the worst of 50
+       samples in read_after_write keeps 878.1 mV (schematic). The cost in hold
        current, hold margin and retention is in doc/read_after_write.rst.
    * - R12
      - The sense delay line is fixed and does not track the read current.
@@ -136,7 +138,8 @@ that later changes moved are given as they stand now, with their run.
        inside the delay. The replica read column was not needed.
      - access_timing prints t_sae_ns, t_development_ns and
        sae_over_development at every corner.
-     - Measured. sae over the settled development time is @@AT_RATIO@@
+     - Measured. sae over the settled development time is 7.89 (tt), 5.19
+       (ss_cold), 11.85 (ff_hot), 5.57 (sf_cold) and 8.40 (fs_hot)
        (access_timing, schematic).
    * - R13
      - tt. Whole-macro transients with the logic as transistors stop on
@@ -233,7 +236,7 @@ that later changes moved are given as they stand now, with their run.
        The mismatch samples run on the one-column deck.
      - access_timing finishes at every corner under signoff.
      - Fixed. access_timing finished at every corner under ``signoff sim``
-       with the kit's model, in 695 to 765 CPU-seconds a corner (schematic).
+       with the kit's model, in 655 to 765 CPU-seconds a corner (schematic).
    * - R22
      - ff_hot. The array's retention share was set below what the cells
        measure, and sense_timing had no line.

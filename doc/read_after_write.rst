@@ -56,7 +56,14 @@ fixed-seed mismatch samples in read_after_write.
      - sae_over_development
      - wl_pre_gap_ns
      - Bits read right
-@@TT@@
+   * - tt
+     - 1030.7
+     - 108.0
+     - 1.200
+     - 0.152
+     - 7.89
+     - 0.668
+     - 48 of 48
    * - ss_cold
      - 915.9
      - 116.5
@@ -92,7 +99,7 @@ fixed-seed mismatch samples in read_after_write.
 
 read_after_write_one_mv is rbl minus vref at sae in the read of a 1 written
 over a 0. t_sae_ns and t_development_ns are taken from the rising read word
-line, in the read of a settled word. Each corner took 670 to 765
+line, in the read of a settled word. Each corner took 655 to 765
 CPU-seconds.
 
 The one-column read_after_write bench at ss_cold gives 909.9 mV for the

@@ -45,7 +45,8 @@ Every figure is from the schematic (there is no layout yet). "CI" marks a figure
 | flow_* (setup and hold slack, violations) | at least 0 ns, 0 violations | | none | not built, pending | |
 | footed_ground (project) | at most 0.25 V | each | 0.085 (tt), 0.160 (ss_cold), 0.093 (ff_hot), 0.162 (sf_cold), 0.079 V (fs_hot) | met | by hand |
 | retention_readback (project) | at least 96 bits | ff_hot | 96 | met | by hand |
-| wl_precharge_gap (project) | above 0 ns | each | 0.555 (tt), 0.825 (ss_cold), 0.423 (ff_hot), 0.637 (sf_cold), 0.669 ns (fs_hot) | pending, 'tool:' row; met by hand | by hand |
+| wl_precharge_gap (project), access_timing | above 0 ns | each | 0.668 (tt), 0.975 (ss_cold), 0.534 (ff_hot), 0.766 (sf_cold), 0.890 ns (fs_hot) | met | by hand |
+| read_after_write_macro (project), access_timing | at least 135 mV | each | 1030.7 (tt), 915.9 (ss_cold), 1130.2 (ff_hot), 911.5 (sf_cold), 911.2 mV (fs_hot) | met | by hand |
 | single_word_bits (project) | at least 32 bits | each | 32 at every corner | pending, 'tool:' row; met by hand | by hand |
 | sa_offset_mean (project), mean of 50 samples | within 10 mV | tt | 0.77 mV | met | by hand |
 | read_after_write (project), worst of 50 samples | at least 135 mV | ss_cold | 878.1 mV | met | by hand |
