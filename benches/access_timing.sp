@@ -6,8 +6,8 @@ access_timing: whole macro writes each value over its inverse and reads it in th
 .include $ROOT/benches/macro_harness.inc
 .include $ROOT/benches/stimulus/read_access_state.inc
 
-* Gear holds the whole macro with the logic as transistors past the steps where
-* trapezoidal integration stopped on a too small time step.
+* Gear integration, because the trapezoidal method stopped whole-macro
+* transients with the logic as transistors on a too small time step.
 .option klu method=gear
 
 .control

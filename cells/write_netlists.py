@@ -122,7 +122,7 @@ LOGIC_OUTPUTS = ("dout_", "pre_b", "wen", "wd_", "wdb_", "samp", "sae", "foot", 
 
 
 def retained_logic():
-    """leoretain_ctrl as it sits in retention, for the operating-point bench of the footed ground.
+    """leoretain_ctrl as it sits in retention, for the DC bench of the footed ground.
 
     Every output is low, as the synthesised logic leaves it with ret high and clk
     stopped low (pre_b low keeps precharge on, foot low turns the footer off).

@@ -17,7 +17,8 @@ BUILD = ROOT / "build" / "characterization" / "lct"
 # (name, NMOS LECTOR w, l, PMOS LECTOR w, l) in um
 POINTS = [
     ("first cut", 0.15, 0.13, 0.15, 0.13),
-    ("cell now", 0.3, 0.13, 0.15, 0.13),
+    ("wide NMOS LECTOR", 0.3, 0.13, 0.15, 0.13),
+    ("cell now", 0.3, 0.13, 0.3, 0.5),
     ("strong NMOS LECTOR", 1.0, 0.13, 0.15, 0.13),
     ("long LECTOR pair", 0.15, 0.5, 0.15, 0.5),
     ("long NMOS LECTOR", 0.3, 0.5, 0.15, 0.13),
