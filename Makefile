@@ -6,7 +6,7 @@ SHELL := /bin/bash
 export PDK_ROOT
 
 GENERATED_NETLISTS := cells/bitcell_array.spice macro/leoretain.spice
-STIMULI := $(addprefix benches/stimulus/,function.inc retention.inc supply_current.inc read_access.inc power_up.inc read_access_state.inc retention_state.inc retention_high.inc)
+STIMULI := $(addprefix benches/stimulus/,function.inc retention.inc supply_current.inc read_access.inc power_up.inc read_access_state.inc retention_state.inc sense_delay.inc access_timing.inc footed_ground_state.inc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Benches that sense, run once more with half their time-step bound by make half-step.
@@ -15,7 +15,7 @@ HALF_STEP_BENCHES := function
 HALF_STEP_BENCHES += supply_current
 HALF_STEP_CORNER ?= tt
 
-.PHONY: all logic netlists stimuli layout rule_check picture function test half-step signoff characterization clean
+.PHONY: all logic netlists stimuli layout rule_check picture function crossings test half-step signoff characterization clean
 
 all: logic netlists stimuli layout
 
@@ -54,6 +54,11 @@ function: all
 	signoff sim signoff/leoretain.toml function --corner tt --out build/function
 
 # pytest, then every configuration in signoff/; each verdict is kept in build/signoff-NAME.log
+# footed ground at sf, 1.08 V, 125 C, a crossing of the specification's ranges that
+# no sign-off corner covers (doc/crossings.rst)
+crossings: all
+	signoff sim signoff/leoretain.toml footed_ground --corner sf_cold --at temp=125 --out build/crossings
+
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rule_check

@@ -78,3 +78,43 @@ stays, because a sense latch decides within one time step and R17 of the
 design review showed reads that depend on the step. The next cut is a shorter
 program, with fewer words of the inverse checkerboard, which the single-one
 and single-zero words partly cover.
+
+The short benches with the kit's model (``signoff sim``, schematic, one
+thread each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - CPU time
+   * - access_timing, each corner, gear, 20 ps step bound
+     - 114 ns, five accesses
+     - 655 to 765 s
+   * - read_after_write, ss_cold, 20 ps step bound
+     - 36 ns, 50 samples
+     - about 32 s a sample
+   * - retention, ff_hot
+     - 2 x 2.2 us
+     - 251 s
+   * - read_access, ss_cold
+     - 140 ns
+     - 247 s
+
+The function run is still over the 12 CPU-minute budget, by 2.5 to 3.7 times, and it sets the wall time of CI (45 and 40 minutes in two CI runs on a clean clone, against the 30 aimed at). Its
+time per simulated nanosecond, about 2 s, is set by the Newton iterations at
+each clock edge, so a still faster clock would cut it only in proportion to
+the cycles, and the bench cannot lose cycles without losing words of the
+checkerboard. The next cuts are fewer flip-flops switching in the logic at
+each edge and a behavioural stand-in for the logic in this bench alone; both
+wait for the logic bench. CI runs the function bench in the background while
+the other benches run.
+
+A tighter time step would make the bench more exact and slower. The sense
+latch decides within one time step of about 0.26 ns at the default trtol, and
+a 340 ns run at fs_hot took 1.7 times the CPU time with ``.option trtol=1``
+(doc/failures/sense-amp-tail-before-isolation-off.md). The bench keeps the
+default. The sense amplifier now starts its tail only once the isolation is
+off, so that the latch starts from the input difference alone rather than from
+a race between tail and isolation; the corners have not been rerun with the
+tighter step.
