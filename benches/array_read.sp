@@ -3,6 +3,7 @@ array_read: read-bitline development of the drawn array, row 15 read with 0 stor
 .include $ROOT/cells/precharge.spice
 .include $ROOT/cells/write_driver.spice
 .include $ROOT/cells/sense_amp.spice
+.include $ROOT/cells/sense_timing.spice
 .include $ROOT/cells/wl_driver.spice
 .include $ROOT/benches/array_state.inc
 
@@ -84,22 +85,23 @@ xwd12 low low low bl12 blb12 0 write_driver
 xwd13 low low low bl13 blb13 0 write_driver
 xwd14 low low low bl14 blb14 0 write_driver
 xwd15 low low low bl15 blb15 0 write_driver
-xsa0 samp low rbl0 vref q0 qb0 vdd 0 sense_amp
-xsa1 samp low rbl1 vref q1 qb1 vdd 0 sense_amp
-xsa2 samp low rbl2 vref q2 qb2 vdd 0 sense_amp
-xsa3 samp low rbl3 vref q3 qb3 vdd 0 sense_amp
-xsa4 samp low rbl4 vref q4 qb4 vdd 0 sense_amp
-xsa5 samp low rbl5 vref q5 qb5 vdd 0 sense_amp
-xsa6 samp low rbl6 vref q6 qb6 vdd 0 sense_amp
-xsa7 samp low rbl7 vref q7 qb7 vdd 0 sense_amp
-xsa8 samp low rbl8 vref q8 qb8 vdd 0 sense_amp
-xsa9 samp low rbl9 vref q9 qb9 vdd 0 sense_amp
-xsa10 samp low rbl10 vref q10 qb10 vdd 0 sense_amp
-xsa11 samp low rbl11 vref q11 qb11 vdd 0 sense_amp
-xsa12 samp low rbl12 vref q12 qb12 vdd 0 sense_amp
-xsa13 samp low rbl13 vref q13 qb13 vdd 0 sense_amp
-xsa14 samp low rbl14 vref q14 qb14 vdd 0 sense_amp
-xsa15 samp low rbl15 vref q15 qb15 vdd 0 sense_amp
+xsense_timing samp low iso_b pre_b_latch tail_on head_b vdd_out vdd 0 sense_timing
+xsa0 iso_b pre_b_latch tail_on head_b rbl0 vref q0 qb0 vdd_out vdd 0 sense_amp
+xsa1 iso_b pre_b_latch tail_on head_b rbl1 vref q1 qb1 vdd_out vdd 0 sense_amp
+xsa2 iso_b pre_b_latch tail_on head_b rbl2 vref q2 qb2 vdd_out vdd 0 sense_amp
+xsa3 iso_b pre_b_latch tail_on head_b rbl3 vref q3 qb3 vdd_out vdd 0 sense_amp
+xsa4 iso_b pre_b_latch tail_on head_b rbl4 vref q4 qb4 vdd_out vdd 0 sense_amp
+xsa5 iso_b pre_b_latch tail_on head_b rbl5 vref q5 qb5 vdd_out vdd 0 sense_amp
+xsa6 iso_b pre_b_latch tail_on head_b rbl6 vref q6 qb6 vdd_out vdd 0 sense_amp
+xsa7 iso_b pre_b_latch tail_on head_b rbl7 vref q7 qb7 vdd_out vdd 0 sense_amp
+xsa8 iso_b pre_b_latch tail_on head_b rbl8 vref q8 qb8 vdd_out vdd 0 sense_amp
+xsa9 iso_b pre_b_latch tail_on head_b rbl9 vref q9 qb9 vdd_out vdd 0 sense_amp
+xsa10 iso_b pre_b_latch tail_on head_b rbl10 vref q10 qb10 vdd_out vdd 0 sense_amp
+xsa11 iso_b pre_b_latch tail_on head_b rbl11 vref q11 qb11 vdd_out vdd 0 sense_amp
+xsa12 iso_b pre_b_latch tail_on head_b rbl12 vref q12 qb12 vdd_out vdd 0 sense_amp
+xsa13 iso_b pre_b_latch tail_on head_b rbl13 vref q13 qb13 vdd_out vdd 0 sense_amp
+xsa14 iso_b pre_b_latch tail_on head_b rbl14 vref q14 qb14 vdd_out vdd 0 sense_amp
+xsa15 iso_b pre_b_latch tail_on head_b rbl15 vref q15 qb15 vdd_out vdd 0 sense_amp
 xload_q0 load_q0 q0 vdd 0 sg13g2_inv_1
 xload_q1 load_q1 q1 vdd 0 sg13g2_inv_1
 xload_q2 load_q2 q2 vdd 0 sg13g2_inv_1

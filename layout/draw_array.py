@@ -7,7 +7,7 @@ import pya
 # device sizes of cells/lector_cell.spice, cells/ref6t_cell.spice and cells/bitcell_array.spice (w, l in um, fingers)
 SIZES = {
     "pull_up": ("pmos", 0.15, 1.0, 1),
-    "lct_p": ("pmos", 0.15, 0.13, 1),
+    "lct_p": ("pmos", 0.3, 0.5, 1),
     "lct_n": ("nmos", 0.3, 0.13, 1),
     "pull_down": ("nmos", 0.3, 0.13, 1),
     "write_access": ("nmos", 0.3, 0.13, 1),
@@ -29,6 +29,7 @@ POLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+NBULAY = (32, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 LABEL = 25
@@ -344,6 +345,16 @@ def alone(plan, cell_tile, name):
     label(cell, 1, "vss", plan.width / 2, 0)
     label(cell, 1, "vdd", plan.width / 2, plan.height)
     cell.insert(pya.DCellInstArray(tie(plan, name + "_tie").cell_index(), pya.DTrans(plan.width, 0)))
+
+    # One n-well rectangle over the cell and its strip that reaches 1 um past the n-well
+    # tie's buried layer, as the array's shared wells do. The lector cell's own wells are
+    # just over 3 um tall, so the kit's deck grows a buried layer under them, which met the
+    # tie's own in a notch (NBL.b) or a neck under 1 um (NBL.a).
+    margin = round(1.0 / layout.dbu)
+    well = pya.Region(cell.begin_shapes_rec(layout.layer(*NWELL))).bbox()
+    well += pya.Region(cell.begin_shapes_rec(layout.layer(*NBULAY))).bbox().enlarged(margin, margin)
+    cell.shapes(layout.layer(*NWELL)).insert(well)
+
     if plan.lector:
         label(cell, 1, "sub", plan.width + 0.4, 0.64)
     else:
