@@ -44,7 +44,7 @@ The Source column says whether a figure comes from the schematic or from the ext
 | logic_failures, logic_checks, reset_unknowns | 0 failures, 32 checks, 0 unknowns | | none | not built, pending | | |
 | flow_* (setup and hold slack, violations) | at least 0 ns, 0 violations | | none | not built, pending | | |
 | footed_ground (project) | at most 0.25 V | each | 0.084 (tt), 0.153 (ss_cold), 0.093 (ff_hot), 0.216 (sf_cold), 0.077 V (fs_hot) | met | schematic | CI |
-| footed_ground (project) | at most 0.25 V | each but ss_cold | 0.084 (tt), 0.092 (ff_hot), 0.225 (sf_cold), 0.077 V (fs_hot) | met | extracted array | by hand, `signoff sim` |
+| footed_ground (project) | at most 0.25 V | each | 0.084 (tt), 0.152 (ss_cold), 0.092 (ff_hot), 0.225 (sf_cold), 0.077 V (fs_hot) | met | extracted array | by hand, `signoff sim` |
 | retention_readback (project) | at least 96 bits | ff_hot | 80 (schematic 96) | missed, pending (doc/failures/readback-after-read-one.md) | extracted array | by hand, `signoff sim` |
 | wl_precharge_gap (project) | above 0 ns | each | 0.555 (tt), 0.825 (ss_cold), 0.423 (ff_hot), 0.637 (sf_cold), 0.669 ns (fs_hot) | pending, 'tool:' row; met by hand | schematic | by hand |
 | single_word_bits (project) | at least 32 bits | each | 32 at every corner | pending, 'tool:' row; met by hand | schematic | by hand |
