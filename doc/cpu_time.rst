@@ -53,6 +53,9 @@ sharing the 8 cores. The CPU time is ngspice's total analysis time.
    * - function, tt
      - 925 ns, 73 cycles
      - 2,401 s (40.0 minutes)
+   * - function, tt, again through ``make function``
+     - 925 ns, 73 cycles
+     - 2,447 s, with the same figures
    * - function, ss_cold, ff_hot, sf_cold, fs_hot
      - 925 ns, 73 cycles
      - 2,393, 2,456, 2,333 and 2,364 s
