@@ -53,12 +53,12 @@ picture: layout
 function: all
 	signoff sim signoff/leoretain.toml function --corner tt --out build/function
 
-# pytest, then every configuration in signoff/; each verdict is kept in build/signoff-NAME.log
 # footed ground at sf, 1.08 V, 125 C, a crossing of the specification's ranges that
 # no sign-off corner covers (doc/crossings.rst)
 crossings: all
 	signoff sim signoff/leoretain.toml footed_ground --corner sf_cold --at temp=125 --out build/crossings
 
+# pytest, then every configuration in signoff/; each verdict is kept in build/signoff-NAME.log
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rule_check
