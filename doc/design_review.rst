@@ -196,9 +196,12 @@ that later changes moved are given as they stand now, with their run.
      - Every bench that senses bounds the step during sensing.
      - Each sensing bench once more with half its bound, outside CI.
      - Partly fixed. access_timing and read_after_write bound the step at
-       20 ps over the whole run. The retention bench keeps its 10 ns bound
-       and its readback row runs at ff_hot only, and the half-bound runs
-       are not done. Listed on signoff/pending.
+       20 ps over the whole run. With 10 ps at ss_cold, access_timing gave
+       915.75 against 915.85 mV, a gap of 0.973 against 0.975 ns and 48 of
+       48 bits, and read_after_write (nominal cell) 909.85 against
+       909.89 mV (schematic, outside CI). The retention bench keeps its
+       10 ns bound and runs its readback at ff_hot only, and read_access
+       and sa_offset have no half-bound run yet. Listed on signoff/pending.
    * - R18
      - ff_hot, ret high. The logic supply drew 6.09 uA beside 0.859 uA on
        vdda, and no figure showed it.
@@ -254,7 +257,7 @@ that later changes moved are given as they stand now, with their run.
      - medium
      - Each run is cut where it can be. The function run stays one deck.
      - CI prints its wall time and each run's CPU time.
-     - Open. access_timing adds about 11 to 12 CPU-minutes a corner and
+     - Open. access_timing adds about 11 to 13 CPU-minutes a corner and
        read_after_write about 25 CPU-minutes for 50 samples.
    * - R24
      - ret high, clock stopped, a reset at key-off. The footer stays on,
