@@ -199,9 +199,12 @@ that later changes moved are given as they stand now, with their run.
        20 ps over the whole run. With 10 ps at ss_cold, access_timing gave
        915.75 against 915.85 mV, a gap of 0.973 against 0.975 ns and 48 of
        48 bits, and read_after_write (nominal cell) 909.85 against
-       909.89 mV (schematic, outside CI). The retention bench keeps its
-       10 ns bound and runs its readback at ff_hot only, and read_access
-       and sa_offset have no half-bound run yet. Listed on signoff/pending.
+       909.89 mV, and sa_offset at tt (nominal) -0.699 mV with 5 and 10 ps
+       (schematic, outside CI). read_access, which keeps ngspice's default
+       bound of 0.1 ns, gave 3.005 ns with 50 ps against 3.095 ns, so its
+       access time moves by about one step. The retention bench keeps its
+       10 ns bound and runs its readback at ff_hot only. Listed on
+       signoff/pending.
    * - R18
      - ff_hot, ret high. The logic supply drew 6.09 uA beside 0.859 uA on
        vdda, and no figure showed it.
