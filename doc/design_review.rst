@@ -203,8 +203,9 @@ that later changes moved are given as they stand now, with their run.
        (schematic, outside CI). read_access, which keeps ngspice's default
        bound of 0.1 ns, gave 3.005 ns with 50 ps against 3.095 ns, so its
        access time moves by about one step. A 20 ps bound stopped that
-       bench at 130 ns on a too small time step, so it keeps the default
-       bound for now. The retention bench keeps its
+       bench at 130 ns on a too small time step, at a clock edge, with
+       trapezoidal and with gear integration, so it keeps the default bound
+       for now. The retention bench keeps its
        10 ns bound and runs its readback at ff_hot only. Listed on
        signoff/pending.
    * - R18
