@@ -1,6 +1,6 @@
 # A stored 1 latched as 0 at fs_hot
 
-The function bench by hand with the Newton-limited model (`owncheck/run_bench.py function fs_hot`, schematic) read 504 of 512 bits: in one read, every column that held a 1 gave 0, while the columns that held 0 were right. With the word-line gap fixed (doc/failures/wl-precharge-gap-thin.md) the same run read 488 bits, with three such reads, at other words. Every failing read was a whole word of ones read as zeros, and which read failed moved from run to run.
+The function bench by hand at fs_hot with a Newton-limited build of PSP103 (an own check that has since been removed, schematic) read 504 of 512 bits: in one read, every column that held a 1 gave 0, while the columns that held 0 were right. With the word-line gap fixed (doc/failures/wl-precharge-gap-thin.md) the same run read 488 bits, with three such reads, at other words. Every failing read was a whole word of ones read as zeros, and which read failed moved from run to run.
 
 Cause: a run of the first 345 ns at fs_hot that saved the sense amplifier of column 0 showed rbl 117 mV above vref at the moment sae rose, the right sign, and then the latch falling the wrong way. The tail's gate was driven from fire_b, which fell as soon as iso_b passed an NMOS threshold. At fs_hot, with slow PMOS and fast NMOS, iso_b was at 0.5 V of 1.08 V when the tail began to conduct, so the isolation devices still conducted: the stiff vref held latch_ref up while the charge of latch_rbl and rbl was drawn down, which pulls the latch towards 0 against the input. How far the two overlapped, and so the answer, then depended on a few picoseconds, and the simulator's time step across the decision was 0.26 ns. The same 340 ns run with `.option trtol=1`, which took steps of 30 to 40 ps there, read that word right, in 1,139 CPU-seconds against 662, and so did one with a largest step of 50 ps (1,122 CPU-seconds): the wrong answer needed both the overlap and the coarse step, and the overlap is the part that the circuit owns.
 
