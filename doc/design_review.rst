@@ -150,9 +150,11 @@ that later changes moved are given as they stand now, with their run.
        the logic as transistors and use gear integration.
      - function_typical and function_corners under signoff run with the
        kit's model.
-     - Open. The co-simulated function bench is not in this version, so
-       the 'tool:' rows stay on signoff/pending. access_timing, with the
-       logic as transistors and gear, finished at every corner.
+     - Fixed. function at every corner and supply_current at tt run to the
+       end under ``signoff sim`` with the kit's psp103.osdi, the logic's core
+       in Icarus through d_cosim (doc/failures/psp103-newton-runaway.md).
+       access_timing, with the logic as transistors and gear, finished at
+       every corner.
    * - R14
      - The footed_ground figure came from ngspice's transient fallback after
        the operating point failed (0.216 V at sf_cold, against 0.160 V from
@@ -187,8 +189,9 @@ that later changes moved are given as they stand now, with their run.
      - medium
      - Set the guard asynchronously from ret and release it on the clock.
      - Icarus sequences of ret with the clock stopped.
-     - Open. The logic in this version still samples ret on the clock, and
-       the Icarus bench is not built. Listed on signoff/pending.
+     - Fixed in the logic (doc/failures/ret-guard-clock-stopped.md). The
+       Icarus sequence comes with the logic bench and is listed on
+       signoff/pending.
    * - R17
      - tt and ss at 125 C. With a 10 ns step bound the retention bench's
        latch decided within one step, against the input difference.
@@ -271,8 +274,9 @@ that later changes moved are given as they stand now, with their run.
      - medium
      - The footer follows ret during reset.
      - Icarus sequence of a reset in retention with the clock stopped.
-     - Open. The logic in this version turns the footer on in reset.
-       Listed on signoff/pending.
+     - Fixed in the logic (doc/failures/footer-reset-in-retention.md). The
+       Icarus sequence comes with the logic bench and is listed on
+       signoff/pending.
    * - S1
      - sf corner, 1.08 V, ret high for hours. Off PMOS pull-ups feed the
        footed ground and only the off footer drains it, so the ground can
