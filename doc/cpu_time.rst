@@ -104,7 +104,50 @@ thread each):
      - 140 ns
      - 247 s
 
-The function run is still over the 12 CPU-minute budget, by 2.5 to 3.7 times, and it sets the wall time of CI (45 and 40 minutes in two CI runs on a clean clone, against the 30 aimed at). Its
+In the CI run of 2026-12-26 on a clean clone, on the extracted array, the
+benches took (ngspice's total analysis time, as CI prints it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU time in all
+     - Longest run
+   * - function
+     - 5
+     - 14,020 s
+     - 2,883 s (ff_hot)
+   * - access_timing
+     - 5
+     - 4,158 s
+     - 886 s
+   * - read_after_write
+     - 50
+     - 1,718 s
+     - 46 s
+   * - supply_current
+     - 1
+     - 804 s
+     - 804 s
+   * - footed_ground, retention, read_access
+     - 5, 1, 1
+     - 399, 320, 274 s
+     -
+   * - hold_snm, sa_offset, hold_ratio
+     - 250, 50, 1
+     - 15, 156, 4 s
+     -
+   * - array_read (bitcell_array)
+     - 3
+     - 307 s
+     - 116 s
+
+CI took 3,675 s of wall time, against the 40 minutes aimed at. The five
+function runs start together and each takes about 47 minutes of wall time, so
+they set it; the planted faults run after them.
+
+The function run is over the 12 CPU-minute budget by 3.7 to 4.0 times on the extracted array. Its
 time per simulated nanosecond, about 2 s, is set by the Newton iterations at
 each clock edge, so a still faster clock would cut it only in proportion to
 the cycles, and the bench cannot lose cycles without losing words of the

@@ -31,7 +31,9 @@ that later changes moved are given as they stand now, with their run.
        from the measured off-current table.
      - ``make -C characterization`` (doc/offcurrent.rst); retention row;
        footed_ground row at every corner.
-     - Fixed. Retention 0.871 uA at ff_hot against 2 uA (schematic, ``signoff sim signoff/leoretain.toml retention --corner ff_hot``). Footed ground: see S1.
+     - Fixed. Retention 0.797 uA at ff_hot against 2 uA (extracted array,
+       CI).
+       Footed ground: see S1.
    * - R2
      - ff_hot. Periphery leaks 3 to 9 times its share: sense-amplifier
        tails, word-line pull-ups and write drivers with one data device
@@ -57,11 +59,12 @@ that later changes moved are given as they stand now, with their run.
      - read_access runs the whole macro with the logic's own delay line.
        The model is not built yet.
      - read_access row, vref minus rbl printed at sae.
-     - Fixed for the transistors. read_access 3.095 ns at ss_cold with the
-       logic's delay line and the shared sense_timing; vref minus rbl at sae
-       is 126.4 mV for a 1 and 916.8 mV for a 0 (``signoff sim
-       signoff/leoretain.toml read_access --corner ss_cold``, schematic). The
-       model is not built yet.
+     - Fixed for the transistors. read_access 2.932 ns at ss_cold on the
+       extracted array with the logic's delay line and the shared
+       sense_timing (CI). On the schematic array the same bench gave
+       3.095 ns, with vref minus rbl at sae 126.4 mV for a 1 and 916.8 mV
+       for a 0 (``signoff sim signoff/leoretain.toml read_access --corner
+       ss_cold``). The model is not built yet.
    * - R5
      - ff_hot. Tail on before isolation off pulls charge from vref; fifteen
        discharging columns push current into vref before sae.
@@ -70,7 +73,14 @@ that later changes moved are given as they stand now, with their run.
        inside sense_amp.
      - function bench writes and reads a single-one and a single-zero word
        and prints the largest vref excursion.
-     - Fixed. The function bench by hand with the Newton-limited model (``owncheck/run_bench.py function CORNER``, schematic) read 32 of 32 bits of the single-one and single-zero words at every corner. The largest vref excursion was 8.5 mV at tt and 23.5 mV at ff_hot, against 6.7 to 7.3 mV at the other corners. The sign-off's own run of the bench stops on the kit's model and is a 'tool:' row on signoff/pending. Two related faults were found and fixed: a kick of the isolation devices on rbl (doc/failures/sense-amp-isolation-kick.md), and the tail turning on while the isolation still conducted, which read a word of ones as zeros at fs_hot (doc/failures/sense-amp-tail-before-isolation-off.md).
+     - Fixed. The function bench (extracted array, kit's model, CI) read
+       32 of 32 bits of the single-one and single-zero words at every
+       corner. The largest vref excursion was 10.1 mV at tt, 6.8 mV at
+       ss_cold, 21.6 mV at ff_hot, 6.8 mV at sf_cold and 7.6 mV at fs_hot. Two related faults
+       were found and fixed on the way: a kick of the isolation devices on
+       rbl (doc/failures/sense-amp-isolation-kick.md), and the tail turning
+       on while the isolation still conducted, which read a word of ones as
+       zeros at fs_hot (doc/failures/sense-amp-tail-before-isolation-off.md).
    * - R6
      - ss_cold, end of a write. Precharge returns while the word line is
        still falling and the equaliser shorts bl to blb through open access
@@ -81,7 +91,12 @@ that later changes moved are given as they stand now, with their run.
        far end.
      - function bench prints the least gap, held above zero by the
        wl_precharge_gap row.
-     - Fixed. The first gap was 0.0023 to 0.117 ns across the corners; one kit delay cell on each side now keeps it at 0.423 ns (ff_hot) or more, in the function bench by hand at every corner (schematic, doc/failures/wl-precharge-gap-thin.md). The wl_precharge_gap row is a 'tool:' row on signoff/pending for the same reason as R5.
+     - Fixed. The first gap was 0.0023 to 0.117 ns across the corners
+       (doc/failures/wl-precharge-gap-thin.md); one kit delay cell on each
+       side now keeps it at 0.544 ns (tt), 0.801 ns (ss_cold), 0.430 ns
+       (ff_hot), 0.629 ns (sf_cold) and 0.729 ns (fs_hot) in the
+       access_timing bench, which now carries the wl_precharge_gap row
+       (extracted array, CI).
    * - R7
      - Reset leaves dout and other registers unknown; a release while clk
        is high raises a word line mid-phase.
@@ -113,7 +128,10 @@ that later changes moved are given as they stand now, with their run.
      - medium
      - Timed first, then cut.
      - doc/cpu_time.rst; CI prints each bench's CPU time.
-     - Open. Cut to 925 ns of simulated time, the function run takes 30 to 44 CPU-minutes at tt with the Newton-limited model, 2.5 to 3.7 times the budget; with the kit's model it stops on a too small time step (doc/cpu_time.rst, doc/failures/psp103-newton-runaway.md).
+     - Open. Cut to 925 ns of simulated time and with the logic's core in
+       Icarus, the function run takes 2,695 to 2,883 CPU-seconds a corner
+       on the extracted array in CI, 3.7 to 4.0 times the budget
+       (doc/cpu_time.rst). Listed on signoff/pending.
    * - R11
      - ss_cold. A 0 written over a 1 and read in the next cycle left rbl
        only 30 mV under vref at sae. The write leaves qb near vdd minus a
@@ -124,9 +142,10 @@ that later changes moved are given as they stand now, with their run.
        (doc/failures/read-after-write-restore.md).
      - access_timing at every corner (read_after_write_macro row);
        read_after_write with 50 samples at ss_cold (read_after_write row).
-     - Fixed. access_timing keeps 1030.7 (tt), 915.9 (ss_cold), 1130.2
-       (ff_hot), 911.5 (sf_cold) and 911.2 mV (fs_hot), and the worst of 50
-       samples in read_after_write keeps 878.1 mV (schematic). The cost in hold
+     - Fixed. access_timing keeps 1028.8 (tt), 904.4 (ss_cold), 1129.5
+       (ff_hot), 905.5 (sf_cold) and 907.1 mV (fs_hot) on the extracted
+       array, and the worst of 50 samples in read_after_write keeps 878.1 mV
+       (schematic), both in CI. The cost in hold
        current, hold margin and retention is in doc/read_after_write.rst.
    * - R12
      - The sense delay line is fixed and does not track the read current.
@@ -208,7 +227,11 @@ that later changes moved are given as they stand now, with their run.
        access time moves by about one step. A 20 ps bound stopped that
        bench at 130 ns on a too small time step, at a clock edge, with
        trapezoidal and with gear integration, so it keeps the default bound
-       for now. The retention bench keeps its
+       for now. function and supply_current hold a 50 ps bound over the
+       whole run, and ``make half-step`` ran both at tt with 25 ps: every bit
+       the same, vref excursion 9.61 against 9.65 mV and supply current
+       45.36 against 45.35 uA (schematic, before the PMOS LECTOR change,
+       doc/half_step.rst). The retention bench keeps its
        10 ns bound and runs its readback at ff_hot only. Listed on
        signoff/pending.
    * - R18
@@ -266,8 +289,11 @@ that later changes moved are given as they stand now, with their run.
      - medium
      - Each run is cut where it can be. The function run stays one deck.
      - CI prints its wall time and each run's CPU time.
-     - Open. access_timing adds about 11 to 13 CPU-minutes a corner and
-       read_after_write about 25 CPU-minutes for 50 samples.
+     - Open. The CI run on a clean clone took 3,675 s of wall time on 8
+       cores. The five function runs (2,695 to 2,883 CPU-seconds each) set
+       it, access_timing adds 4,158 CPU-seconds over five corners and
+       read_after_write 1,718 for 50 samples (doc/cpu_time.rst). Listed on
+       signoff/pending.
    * - R24
      - ret high, clock stopped, a reset at key-off. The footer stays on,
        and the macro draws about 2.3 uA at ff_hot.
@@ -289,8 +315,11 @@ that later changes moved are given as they stand now, with their run.
        retention bench readback at ff_hot (retention_readback row).
      - Fixed with the 4/0.5 um clamp (with the footer alone the ground went
        to 1.18 V at ff_hot). The footed_ground bench now takes the level from
-       a DC sweep (R14), at most 0.162 V at sf_cold. Readback after retention runs at ff_hot only
-       (96 of 96 bits), and the other corners are on signoff/pending.
+       a DC sweep (R14): on the extracted array in CI 0.084 V (tt), 0.159 V
+       (ss_cold), 0.093 V (ff_hot), 0.161 V (sf_cold) and 0.079 V (fs_hot),
+       and 0.087 V at sf, 1.08 V, 125 C (schematic, doc/crossings.rst).
+       Readback after retention runs at ff_hot only (96 of 96 bits on the
+       extracted array, CI), and the other corners are on signoff/pending.
    * - S2
      - Read a word, then raise ret. Latch nodes float and bias the 32
        output inverters on.

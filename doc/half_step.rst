@@ -56,11 +56,46 @@ figures moved by less than half a percent, vref_excursion_mv by 0.040 mV
 (0.4%) and i_supply_ua by 0.013 uA (0.03%, against a row of at most 250 uA). Halving the bound cost 1.5 times the CPU time of function and 1.67
 times that of supply_current. These runs were made on 2026-12-26, at tt alone.
 
+The function and supply_current runs above were made on the schematic array
+before the PMOS LECTOR devices became 0.3/0.5 um. They have not been repeated
+since.
+
+Short benches
+-------------
+
+The short sensing benches were run once with half their bound by hand, at
+ss_cold or tt on the schematic (``signoff sim`` with the bound edited in a copy
+of the deck, so these are not part of ``make half-step``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Normal bound
+     - Half bound
+   * - access_timing, ss_cold
+     - read_after_write_mv
+     - 915.85 mV (20 ps)
+     - 915.75 mV (10 ps)
+   * - access_timing, ss_cold
+     - wl_pre_gap_ns
+     - 0.975 ns
+     - 0.973 ns
+   * - read_after_write, ss_cold, nominal cell
+     - read_after_write_mv
+     - 909.89 mV (20 ps)
+     - 909.85 mV (10 ps)
+   * - sa_offset, tt, nominal
+     - offset_mv
+     - -0.699 mV (10 ps)
+     - -0.699 mV (5 ps)
+
 Not yet rerun
 -------------
 
-The other benches that sense have not been run with half their bound. The
-retention deck still takes ngspice's default bound from its 10 ns print step,
-read_access takes its 0.1 ns print step as the bound, and sa_offset its 5 ps
-print step. Each joins ``make half-step`` once its deck scales an explicit
-bound by step_scale, and until then each is a row on signoff/pending.
+The retention deck still senses with a 10 ns bound, its print step. read_access
+takes ngspice's default bound from its 0.1 ns print step; with a 50 ps bound its
+access time at ss_cold moved from 3.095 to 3.005 ns, and with 20 ps the run
+stopped on a too small time step at a clock edge. Both are rows on
+signoff/pending until their decks hold a bound that does not move a figure.

@@ -13,45 +13,51 @@ leoretain is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on domain
    | sense delay line, data-out register                                    |
    +-+---------+-----------+------------+-------------+----------^-------^--+
      |wen_row  |pre_b      |wen wd wdb  |samp sae     |foot      |sa_q   |rep_wl
-     |ren_row  v           v            v             v          |       |
+     |ren_row  v           v            v             |          |       |
    +-v-------+ +---------+ +----------+ +-----------+ |          |       |
-   |wl_driver| |precharge| |write_    | |sense_amp  +-|----------+       |
-   | x16 + 1 | |  x16    | |driver x16| |  x16      | |                  |
-   +-+-----+-+ +----+----+ +----+-----+ +-----+-----+ |                  |
-     |wwl  |replica |bl blb rbl |           |rbl      |                  |
-   +-v-----v--------v-----------v-----------v---------v---------------+  |
-   | bitcell_array: 16 x 16 lector_cell, replica row, footer and clamp  +--+
+   |wl_driver| |precharge| |write_    | |sense_     | |          |       |
+   | x16 + 1 | |  x16    | |driver x16| |timing     | |          |       |
+   +-+-----+-+ +----+----+ +----+-----+ +-----+-----+ |          |       |
+     |     |        |           |             |lines  |          |       |
+     |     |        |           |       +-----v-----+ |          |       |
+     |     |        |           |       |sense_amp  +-|----------+       |
+     |     |        |           |       |  x16      | |                  |
+     |     |        |           |       +-----+-----+ |                  |
+     |wwl  |replica |bl blb rbl |             |rbl    |                  |
+   +-v-----v--------v-----------v-------------v-------v-----------------+ |
+   | bitcell_array: 16 x 16 lector_cell, replica row, footer and clamp  +-+
    +--------------------------------------------------------------------+
 ```
 
 ## Results
 
-Every figure is from the schematic (there is no layout yet). "CI" marks a figure of the `signoff run signoff/leoretain.toml` inside `.ci/run` on a clean clone; "by hand" marks either `signoff sim signoff/leoretain.toml BENCH --corner CORNER` with the kit's model or, for the function and supply rows, the own check with the Newton-limited model (owncheck/), which stands in for the rows that the sign-off cannot finish (doc/failures/psp103-newton-runaway.md).
+Every figure below is from the `signoff run` of each configuration inside `.ci/run` on a clean clone on 2026-12-26 ("CI"), or from a `signoff sim signoff/leoretain.toml BENCH --corner CORNER` run on the same design the same day ("sim"). The Source column says which netlist the bench simulated. "Extracted array" means the array that the sign-off extracts from the drawn layout (capacitance only), with the periphery and logic from their schematics. In function and supply_current the logic's core runs in Icarus through d_cosim. The cell-level benches (hold_snm, hold_ratio, sa_offset, read_after_write) simulate the cell schematics.
 
-| Row | Limit | Corner | Figure | Status | Run |
-|---|---|---|---|---|---|
-| retention_current | at most 2 uA | ff_hot | 0.799 uA (logic supply 6.24 uA) | met | by hand |
-| retention_current_stretch | at most 0.7 uA | ff_hot | 0.799 uA | missed (stretch) | by hand |
-| hold_ratio | at most 0.6 | ff_hot | 1.060 | not met, pending (three recorded attempts, best 1.03: doc/lct_sweep.rst) | by hand |
-| hold_ratio_stretch | at most 0.3 | ff_hot | 1.060 | missed (stretch) | by hand |
-| read_access | at most 5 ns | ss_cold | 3.095 ns | met | by hand |
-| hold_snm, worst of 50 samples at 1.08 V | at least 80 mV | each | 165.0 (tt), 150.4 (ss_cold), 127.5 (ff_hot), 130.9 (sf_cold), 207.0 mV (fs_hot) | met | by hand |
-| sa_offset, sigma of 50 samples | at most 15 mV | tt | 7.35 mV | met | by hand |
-| supply_current | at most 250 uA | tt | 46.3 uA (logic supply 110 uA) | pending, 'tool:' row; met by hand | by hand, in CI (`make -C owncheck supply_current_tt`) |
-| function_typical | at least 512 bits | tt | 512 bits; single words 32 of 32; least gap 0.555 ns; vref excursion 8.5 mV | pending, 'tool:' row; met by hand | by hand, in CI (`make function`) |
-| function_corners | at least 512 bits | each | 512 at every corner | pending, 'tool:' row; met by hand | by hand, `owncheck/run_bench.py function CORNER` |
-| model_access_error | at most 15% | tt | none | not built, pending | |
-| logic_failures, logic_checks, reset_unknowns | 0 failures, 32 checks, 0 unknowns | | none | not built, pending | |
-| flow_* (setup and hold slack, violations) | at least 0 ns, 0 violations | | none | not built, pending | |
-| footed_ground (project) | at most 0.25 V | each | 0.085 (tt), 0.160 (ss_cold), 0.093 (ff_hot), 0.162 (sf_cold), 0.079 V (fs_hot) | met | by hand |
-| retention_readback (project) | at least 96 bits | ff_hot | 96 | met | by hand |
-| wl_precharge_gap (project), access_timing | above 0 ns | each | 0.668 (tt), 0.975 (ss_cold), 0.534 (ff_hot), 0.766 (sf_cold), 0.890 ns (fs_hot) | met | by hand |
-| read_after_write_macro (project), access_timing | at least 135 mV | each | 1030.7 (tt), 915.9 (ss_cold), 1130.2 (ff_hot), 911.5 (sf_cold), 911.2 mV (fs_hot) | met | by hand |
-| single_word_bits (project) | at least 32 bits | each | 32 at every corner | pending, 'tool:' row; met by hand | by hand |
-| sa_offset_mean (project), mean of 50 samples | within 10 mV | tt | 0.77 mV | met | by hand |
-| read_after_write (project), worst of 50 samples | at least 135 mV | ss_cold | 878.1 mV | met | by hand |
+| Row | Limit | Corner | Figure | Status | Source | Run |
+|---|---|---|---|---|---|---|
+| retention_current | at most 2 uA | ff_hot | 0.797 uA (logic supply 7.22 uA beside it) | met | extracted array | CI |
+| retention_current_stretch | at most 0.7 uA | ff_hot | 0.797 uA | missed (stretch) | extracted array | CI |
+| hold_ratio | at most 0.6 | ff_hot | 1.060 | not met, out of reach with three recorded attempts, best 1.033 (doc/attempts/hold_ratio_1.md to _3.md) | schematic | CI |
+| hold_ratio_stretch | at most 0.3 | ff_hot | 1.060 | missed (stretch) | schematic | CI |
+| read_access | at most 5 ns | ss_cold | 2.932 ns | met | extracted array | CI |
+| hold_snm, worst of 50 samples at 1.08 V | at least 80 mV | each | 165.0 (tt), 150.4 (ss_cold), 127.5 (ff_hot), 130.9 (sf_cold), 207.0 mV (fs_hot) | met | schematic | CI |
+| sa_offset, sigma of 50 samples | at most 15 mV | tt | 7.35 mV | met | schematic | CI |
+| supply_current | at most 250 uA | tt | 43.0 uA | met | extracted array | CI |
+| function_typical | at least 512 bits | tt | 512 | met | extracted array | CI |
+| function_corners | at least 512 bits | each | 512 at every corner | met | extracted array | CI |
+| model_access_error | at most 15% | tt | none | not built, pending | | |
+| logic_failures, logic_checks, reset_unknowns | 0 failures, 32 checks, 0 unknowns | tt | none | not built, pending | | |
+| flow_* (setup and hold slack, violations) | at least 0 ns, 0 violations | tt | none | not built, pending | | |
+| footed_ground (project) | at most 0.25 V | each | 0.084 (tt), 0.159 (ss_cold), 0.093 (ff_hot), 0.161 (sf_cold), 0.079 V (fs_hot) | met | extracted array | CI |
+| retention_readback (project) | at least 96 bits | ff_hot | 96 | met | extracted array | CI |
+| wl_precharge_gap (project), access_timing | above 0 ns | each | 0.544 (tt), 0.801 (ss_cold), 0.430 (ff_hot), 0.629 (sf_cold), 0.729 ns (fs_hot) | met | extracted array | CI |
+| single_word_bits (project), function | at least 32 bits | each | 32 at every corner | met | extracted array | CI |
+| read_after_write_macro (project), access_timing | at least 135 mV | each | 1028.8 (tt), 904.4 (ss_cold), 1129.5 (ff_hot), 905.5 (sf_cold), 907.1 mV (fs_hot) | met | extracted array | CI |
+| read_after_write (project), worst of 50 samples | at least 135 mV | ss_cold | 878.1 mV | met | schematic | CI |
+| sa_offset_mean (project), mean of 50 samples | within 10 mV | tt | 0.77 mV | met | schematic | CI |
+| rbl_development (bitcell_array) | at most 1 ns | tt, ss_cold, ff_hot | 0.233, 0.481, 0.145 ns | met | extracted array | CI |
 
-"CI" is the run of `.ci/run` on a clean clone on 2026-12-25 (two runs gave the same figures; the second took 40 minutes of wall time). The `signoff sim` runs were made after the sense amplifiers' enable sequence moved into the shared sense_timing block and the PMOS LECTOR devices became 0.3/0.5 um (doc/read_after_write.rst). The function and supply figures by hand predate both changes. The footed_ground bench takes the settled ground from a DC sweep of the cells' ground that converges (doc/failures/footed-ground-transient-fallback.md).
+The largest vref excursion in the function bench was 10.1 mV (tt), 6.8 (ss_cold), 21.6 (ff_hot), 6.8 (sf_cold) and 7.6 mV (fs_hot), in CI. The footed ground at sf, 1.08 V and 125 C, a crossing that no corner covers, is 0.087 V (sim, schematic, doc/crossings.rst). Both planted faults are caught in CI: one latch NMOS of the sense amplifier drawn 1.0 um wide against 1.6 um (tests/faults/latch_pair_width.patch) fails sa_offset_mean, and tie columns drawn only at the array's edges (tests/faults/tie_columns_at_edges.patch) fail the own rule check on LU.b.
 
 What is not met or not built is listed, with its reason, in signoff/pending.
 
@@ -74,21 +80,21 @@ layout/draw_array.py draws lector_cell, ref6t_cell and bitcell_array from the ki
 
 ![bitcell_array](doc/bitcell_array.png)
 
-The picture is written by `make picture` (layout/picture.py). The areas are the sign-off's CELL.area_um2 from `signoff run signoff/bitcell_array.toml` on 2026-12-26. A cell on its own is checked with a tie strip beside it, which its area includes.
+The picture is written by `make picture` (layout/picture.py). The areas are the sign-off's CELL.area_um2 from `signoff run signoff/bitcell_array.toml` in the CI run of 2026-12-26. A cell on its own is checked with a tie strip beside it and one n-well rectangle over both that reaches 1 um past the tie's buried layer, as the array's shared wells do, and its area includes both. The tile pitch is what a cell takes in the array.
 
 | Cell | Tile pitch | Area as checked |
 |---|---|---|
-| lector_cell | 6.480 x 4.465 um (28.9 um2) | 46.107 um2 |
-| ref6t_cell | 5.640 x 3.545 um (20.0 um2) | 34.46 um2 |
-| bitcell_array | 113.410 x 82.500 um | 9356.3 um2 |
+| lector_cell | 6.480 x 4.775 um (30.9 um2) | 64.051 um2 |
+| ref6t_cell | 5.640 x 3.545 um (20.0 um2) | 47.665 um2 |
+| bitcell_array | 113.410 x 88.080 um | 9989.2 um2 |
 
-signoff/bitcell_array.toml signs off the drawn cells and the array on their own. Every cell is clean in the kit's DRC deck and matches its schematic in LVS (3266 devices and 85 ports for the array), and the capacitance-only extraction adds 2738 fF of wiring to the array. Its one row is the array_read bench (benches/array_read.sp), in which the extracted array with its precharge, idle write drivers, sense amplifiers and word-line drivers reads row 15 holding 0 in every column. The row bounds the slowest read bitline's fall of 275 mV after the read word line by the 1 ns that the read-access budget allots to it. The figures below are from the same run.
+signoff/bitcell_array.toml signs off the drawn cells and the array on their own. Every cell is clean in the kit's DRC deck and matches its schematic in LVS (3266 devices and 85 ports for the array), and the capacitance-only extraction adds 2810 fF of wiring to the array. Its one row is the array_read bench (benches/array_read.sp), in which the extracted array with its precharge, idle write drivers, sense amplifiers and word-line drivers reads row 15 holding 0 in every column. The row bounds the slowest read bitline's fall of 275 mV after the read word line by the 1 ns that the read-access budget allots to it. The figures below are from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| rbl_development | at most 1 ns | 0.269 ns | 0.513 ns | 0.173 ns | extracted array |
+| rbl_development | at most 1 ns | 0.233 ns | 0.481 ns | 0.145 ns | extracted array |
 
-Two of the kit's rules are also measured by our own script, layout/rule_check.py, which prints the margin of each where the DRC deck only passes or fails (`make rule_check`, run by `make test`). It fails on a broken rule. The margins below are from `make rule_check` on the same day. Its tests draw a case that breaks each rule (tests/test_rule_check.py).
+Two of the kit's rules are also measured by our own script, layout/rule_check.py, which prints the margin of each where the DRC deck only passes or fails (`make rule_check`, run by `make test`). It fails on a broken rule. The margins below are from `make rule_check` in the same CI run. Its tests draw a case that breaks each rule (tests/test_rule_check.py).
 
 | Rule | Measured on bitcell_array | Limit | Margin |
 |---|---|---|---|
@@ -106,7 +112,7 @@ The main job, the whole macro writing and reading a checkerboard and its inverse
 
     make function
 
-This builds the netlists, the stimuli and the Icarus image of the logic's core, then runs the function bench through `signoff sim` at tt with the kit's own models. It prints bits_correct, single_bits_correct and vref_excursion_mv, and takes about 30 CPU-minutes. In this bench and in supply_current, the registers and gates of leoretain_ctrl_core run in Icarus through ngspice's d_cosim, and every kit cell between the core and the analog blocks stays transistors. With the whole logic as transistors, the kit's PSP103 stops these long transients on a too small time step (doc/failures/psp103-newton-runaway.md).
+This builds the netlists, the stimuli and the Icarus image of the logic's core, then runs the function bench through `signoff sim` at tt with the kit's own models. It prints bits_correct, single_bits_correct and vref_excursion_mv, and takes about 47 CPU-minutes (2,845 s in CI). In this bench and in supply_current, the registers and gates of leoretain_ctrl_core run in Icarus through ngspice's d_cosim, and every kit cell between the core and the analog blocks stays transistors. With the whole logic as transistors, the kit's PSP103 stops these long transients on a too small time step (doc/failures/psp103-newton-runaway.md).
 
 The tests: the pytest cases, the rule check on the drawn array, then `signoff run` on every configuration in signoff/ (the drawn cells and array, then the macro over every corner):
 
@@ -114,7 +120,7 @@ The tests: the pytest cases, the rule check on the drawn array, then `signoff ru
 
 `make half-step` runs the sensing benches once more at tt with half their time-step bound (doc/half_step.rst).
 
-`.ci/run` checks for the tools, builds everything from source, runs `make test`, prints the CPU time of each bench run, signoff/pending and its wall time, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN.
+`.ci/run` checks for the tools, builds everything from source, runs `make test`, prints the CPU time of each bench run, signoff/pending and its wall time, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Its run on a clean clone on 2026-12-26 took 3,675 s of wall time on 8 cores (doc/cpu_time.rst).
 
 ## Layout of the repository
 
