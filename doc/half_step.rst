@@ -64,8 +64,9 @@ Short benches
 -------------
 
 The short sensing benches were run once with half their bound by hand, at
-ss_cold or tt on the schematic (``signoff sim`` with the bound edited in a copy
-of the deck, so these are not part of ``make half-step``):
+ss_cold or tt (``signoff sim`` with the bound edited in a copy of the deck, so
+these are not part of ``make half-step``). array_read runs on the extracted
+array, the others on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +91,14 @@ of the deck, so these are not part of ``make half-step``):
      - offset_mv
      - -0.699 mV (10 ps)
      - -0.699 mV (5 ps)
+   * - array_read (bitcell_array), ss_cold
+     - rbl_development_ns
+     - 0.481383 ns (5 ps, CI)
+     - 0.481373 ns (2.5 ps)
+   * - array_read (bitcell_array), tt
+     - rbl_development_ns
+     - 0.232818 ns (5 ps, CI)
+     - 0.232802 ns (2.5 ps)
 
 Not yet rerun
 -------------
