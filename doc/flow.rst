@@ -121,7 +121,7 @@ constraint. Each one also has its reason in the SDC.
      - The budget for a settled sense output. The register takes it at the
        falling edge.
    * - sa_q to the data-out register, hold
-     - input delay 1.0 ns after the falling edge (-min)
+     - input delay 1.0 ns after the falling edge at the registers (-min)
      - sa_q only moves once sae has fallen, which follows the falling edge
        through the clock inverter, the end toggle, u_read_go and four delay
        cells. The run fails if that routed chain is not longer than 1.0 ns at
@@ -177,9 +177,9 @@ the bench times its own corners.
      - 0.2686 ns
      - 0.0876 ns
      - at least 0
-   * - sae after the falling edge, shortest
-     - 4.55 ns
-     - 1.92 ns
+   * - Shortest fall of sae after the falling edge at the registers
+     - 4.03 ns
+     - 1.70 ns
      - more than 1.0 ns
    * - Routing and DRC violations after detailed routing
      - 0

@@ -26,8 +26,9 @@ foreach inst [[ord::get_db_block] getInsts] {
   }
 }
 
-# The data-out register holds sa_q from 1.0 ns after the falling edge, on
-# the strength of this chain down to sae. It must be longer at every corner.
+# The data-out register holds sa_q from 1.0 ns after the falling edge at
+# the registers' mean clock arrival, on the strength of this chain down to
+# sae. It must be longer at every corner.
 sta::redirect_string_begin
 report_checks -path_delay min -fall_from [get_clocks clk] -to [get_ports sae] \
   -unconstrained -format full -digits 4
@@ -35,7 +36,7 @@ set release_path [sta::redirect_string_end]
 set release_ns "missing"
 if { [regexp {([-0-9.]+)\s+data arrival time} $release_path -> arrival] } {
   set clock_fall [expr {[get_property [get_clocks clk] period] / 2.0}]
-  set release_ns [format %.4f [expr {$arrival - $clock_fall}]]
+  set release_ns [format %.4f [expr {$arrival - $clock_fall - [mean_clock_arrival clk]}]]
 }
 
 set report [open $::env(SLACK_REPORT) w]
