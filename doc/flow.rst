@@ -14,7 +14,8 @@ finished block in one openroad session per corner (flow/slack.tcl), each with
 only that corner's Liberty, the extracted SPEF and flow/constraint.sdc, and
 flow/figures.py prints the figures. The ``flow`` bench in
 signoff/leoretain.toml runs the script. A whole run takes about 70 s on two
-cores.
+cores. tests/test_flow_slack.py checks the timing step on a tiny block with
+exact delays, and tests/test_flow_figures.py checks the parser.
 
 Settings
 --------
