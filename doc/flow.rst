@@ -187,6 +187,13 @@ the bench times its own corners.
      -
      - at most 0
 
+The flow's own KLayout check (its drc target, run in the same folder with
+the platform's minimal deck) is not part of the bench. On the same run it reports
+13 items, one for each density rule of Metal1 to Metal5 (M1.j/k to M5.j/k and
+M1Fil.h/k to M5Fil.h/k) and for the Active and GatPoly fill rules (AFil.g/g1,
+AFil.g2/g3, GFil.g). These rules judge density over the whole chip. No
+width, spacing or enclosure rule is reported.
+
 The worst setup path at the slow corner is the cap from pre_fb through
 u_pre_ready and u_read_go to ren_row. At the fast corner it is sa_q into the
 data-out register, and the worst hold path is din into its input register.
