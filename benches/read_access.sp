@@ -9,6 +9,11 @@ read_access: whole macro with the logic's own sense delay line, a read of word 1
 * KLU solves the whole macro about twice as fast as the default sparse solver
 .option klu
 
+* The sense latch resolves in a few tens of picoseconds, so the time step is
+* bounded through the whole run. make half-step sets step_scale to 0.5.
+.param step_scale=1
+.csparam step_bound={50p*step_scale}
+
 .control
 set num_threads=1
 save vdda vref xm.ren_row15 xm.sae
@@ -18,7 +23,7 @@ while index lt 16
   save xm.sa_q{$i} xm.sa_qb{$i} xm.rbl{$i}
   let index = index + 1
 end
-tran 0.1n 140n
+tran 0.1n 140n 0 $&step_bound
 rusage time
 
 * the read starts at the rising edge of cycle 4, 100 ns

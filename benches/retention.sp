@@ -46,6 +46,22 @@ xshare_low share_low share_low_n vbench 0 sg13g2_inv_1
 * KLU solves the whole macro about twice as fast as the default sparse solver
 .option klu
 
+* The sense latch decides within a few tens of picoseconds, far inside the
+* 10 ns print step. Every corner of these pulses is a breakpoint, so the time
+* step stays under step_bound from 2 to 6 ns after each of the three accepted
+* reads (100, 2140 and 2160 ns in stimulus/retention.inc), which holds sae's
+* rise and the latch's decision at every corner, and the sleep between keeps
+* its long steps. make half-step sets step_scale to 0.5.
+.param step_scale=1
+.param step_bound={50p*step_scale}
+.param guard_pulses={ceil(4n/(4*step_bound))}
+vguard_sleep_read guard_sleep_read 0 pulse(0 1 102n {step_bound} {step_bound} {step_bound} {4*step_bound} {guard_pulses})
+vguard_wake_read guard_wake_read 0 pulse(0 1 2142n {step_bound} {step_bound} {step_bound} {4*step_bound} {guard_pulses})
+vguard_last_read guard_last_read 0 pulse(0 1 2162n {step_bound} {step_bound} {step_bound} {4*step_bound} {guard_pulses})
+rguard_sleep_read guard_sleep_read 0 1meg
+rguard_wake_read guard_wake_read 0 1meg
+rguard_last_read guard_last_read 0 1meg
+
 .control
 set num_threads=1
 

@@ -100,11 +100,39 @@ array, the others on the schematic:
      - 0.232818 ns (5 ps, CI)
      - 0.232802 ns (2.5 ps)
 
-Not yet rerun
--------------
+read_access and retention
+-------------------------
 
-The retention deck still senses with a 10 ns bound, its print step. read_access
-takes ngspice's default bound from its 0.1 ns print step; with a 50 ps bound its
-access time at ss_cold moved from 3.095 to 3.005 ns, and with 20 ps the run
-stopped on a too small time step at a clock edge. Both are rows on
-signoff/pending until their decks hold a bound that does not move a figure.
+read_access now bounds its step at 50 ps through the whole run, scaled by
+step_scale like function, and joins ``make half-step``. Both runs below are
+``signoff sim signoff/leoretain.toml read_access --corner ss_cold --at
+step_scale=1,0.5`` on the extracted array. Every column latched its value in
+both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 50 ps bound
+     - 25 ps bound
+   * - t_access_ns
+     - 2.8625 ns
+     - 2.8374 ns
+   * - t_sae_ns
+     - 1.7960 ns
+     - 1.7737 ns
+   * - vref_minus_rbl_one_mv
+     - -138.68 mV
+     - -139.07 mV
+   * - vref_minus_rbl_zero_mv
+     - 909.78 mV
+     - 908.31 mV
+
+The access time moved by 0.025 ns (0.9%), which is how far sae moved with
+the step, and the margins at sae moved by less than 1.5 mV. The 0.1 ns bound
+that the bench had before gave 2.9315 ns in CI, 0.07 ns longer. A 20 ps
+bound had stopped this bench on a too small time step at a clock edge of the
+stimulus, on the schematic array, while 25 ps runs through on the extracted
+one.
+
+@RETENTION_HALF_STEP@
