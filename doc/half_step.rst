@@ -7,9 +7,10 @@ whole-macro function and supply_current decks therefore give tran an explicit
 step bound of 50 ps, scaled by the parameter step_scale, and hold it for the
 whole run because their reads are spread over it.
 
-``make half-step`` runs these benches once more at tt with step_scale set to
-0.5 (a 25 ps bound), through ``signoff sim signoff/leoretain.toml function
-supply_current --corner tt --at step_scale=0.5``. A figure that moves between
+``make half-step`` runs these benches, and read_access and retention (see
+below), once more at tt with step_scale set to 0.5 (a 25 ps bound), through
+``signoff sim signoff/leoretain.toml function supply_current read_access
+retention --corner tt --at step_scale=0.5``. A figure that moves between
 the two runs would mean that the bound is too loose for that bench.
 
 Figures
@@ -135,4 +136,36 @@ bound had stopped this bench on a too small time step at a clock edge of the
 stimulus, on the schematic array, while 25 ps runs through on the extracted
 one.
 
-@RETENTION_HALF_STEP@
+The retention deck prints every 10 ns across its 2.2 us runs, so a bound for
+the whole run would cost about 44,000 steps a state. It bounds the step only
+around its three reads instead: a pulse source that drives nothing but a
+resistor has a corner every step_bound (50 ps) from 2 to 6 ns after each
+accepted read, and ngspice must land on every corner. That span holds the
+rise of sae and the latch's decision at every corner. Both runs below are
+``signoff sim signoff/leoretain.toml retention --corner ff_hot --at
+step_scale=1,0.5`` on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 50 ps bound
+     - 25 ps bound
+   * - retention_bits_correct
+     - 96
+     - 96
+   * - i_retention_ua
+     - 0.797258 uA
+     - 0.797257 uA
+   * - i_logic_retention_ua
+     - 7.21954 uA
+     - 7.21954 uA
+   * - sa_latch_low_v
+     - 1.32003 V
+     - 1.32003 V
+   * - CPU time
+     - 533 s
+     - 644 s
+
+No bit and no figure changed. The deck with its old 10 ns bound gave the
+same 96 bits and 0.797241 uA in CI, and its analysis took 320 s there.
