@@ -1,0 +1,162 @@
+`timescale 1ps / 1ps
+
+// Real-number model of the analog side of leoretain: the array, the word-line
+// drivers, precharge, write drivers and the sense amplifiers. The array is a
+// 16 x 16 memory written while a write word line is up and read onto sa_q
+// once the read bitline has developed and sae has risen. The access time, the
+// read and write energy and the retention current are computed from the
+// parameters below, which the model bench measures on the blocks at its own
+// corner. The defaults are the typical-corner values of that bench.
+module leoretain_model #(
+    // corner
+    parameter real VDD_V  = 1.2,
+    parameter real TEMP_C = 27.0,
+
+    // timing, measured from ren_row rising
+    parameter real T_WL_NS          = 0.2,   // placeholder until the model bench sets it
+    parameter real T_PRE_NS         = 0.3,   // placeholder until the model bench sets it
+    parameter real T_SENSE_DELAY_NS = 1.5,   // placeholder until the model bench sets it
+    parameter real T_LATCH_NS       = 0.2,   // placeholder until the model bench sets it
+
+    // read bitline development
+    parameter real C_RBL_FF    = 20.0,       // placeholder until the model bench sets it
+    parameter real I_READ_UA   = 20.0,       // placeholder until the model bench sets it
+    parameter real DV_SENSE_MV = 285.0,
+
+    // switched capacitance and measured charge per access
+    parameter real C_WL_FF       = 20.0,     // placeholder until the model bench sets it
+    parameter real C_BL_FF       = 20.0,     // placeholder until the model bench sets it
+    parameter real Q_SENSE_FC    = 100.0,    // placeholder until the model bench sets it
+    parameter real Q_WL_DRIVE_FC = 10.0,     // placeholder until the model bench sets it
+
+    // block leakage in retention at the settled footed ground, and its slope
+    parameter real I_ARRAY_NA        = 300.0,  // placeholder until the model bench sets it
+    parameter real I_WL_DRIVER_NA    = 5.0,    // placeholder until the model bench sets it
+    parameter real I_WRITE_DRIVER_NA = 2.0,    // placeholder until the model bench sets it
+    parameter real I_SENSE_AMP_NA    = 1.0,    // placeholder until the model bench sets it
+    parameter real I_SENSE_TIMING_NA = 5.0,    // placeholder until the model bench sets it
+    parameter real I_PRECHARGE_NA    = 0.5,    // placeholder until the model bench sets it
+    parameter real T_LEAK_C          = 27.0,   // temperature of the leakage runs
+    parameter real LEAK_DECADE_C     = 40.0    // placeholder until the model bench sets it
+) (
+    input  logic        pre_b,
+    input  logic        wen,
+    input  logic [15:0] wd,
+    input  logic [15:0] wdb,
+    input  logic        samp,
+    input  logic        sae,
+    input  logic        foot,
+    input  logic [15:0] wen_row,
+    input  logic [15:0] ren_row,
+    input  logic        rep_wen,
+    input  logic        rep_ren,
+    output logic [15:0] sa_q,
+    output logic        pre_fb,
+    output logic        rep_wwl,
+    output logic        rep_rwl
+);
+
+  localparam int Words = 16;
+  localparam int Bits = 16;
+
+  // figures
+  real t_develop_ns;
+  real access_ns;
+  real read_energy_pj;
+  real write_energy_pj;
+  real leakage_at_run_na;
+  real retention_ua;
+
+  // access = max(T_WL + C_RBL * DV / I_READ, T_SENSE_DELAY) + T_LATCH
+  // fF * mV / uA gives ps, and fF * V * V gives fJ.
+  initial begin
+    t_develop_ns = C_RBL_FF * DV_SENSE_MV / I_READ_UA * 1e-3;
+    access_ns = ((T_WL_NS + t_develop_ns > T_SENSE_DELAY_NS) ?
+                 T_WL_NS + t_develop_ns : T_SENSE_DELAY_NS) + T_LATCH_NS;
+
+    // Half the columns discharge their rbl in a read and one bitline of every
+    // column in a write, and each is restored by precharge from vdda.
+    read_energy_pj = ((2.0 * C_WL_FF + 0.5 * Bits * C_RBL_FF) * VDD_V * VDD_V
+                      + (Q_SENSE_FC + 2.0 * Q_WL_DRIVE_FC) * VDD_V) * 1e-3;
+    write_energy_pj = ((2.0 * C_WL_FF + Bits * C_BL_FF) * VDD_V * VDD_V
+                       + 2.0 * Q_WL_DRIVE_FC * VDD_V) * 1e-3;
+
+    leakage_at_run_na = I_ARRAY_NA + 17.0 * I_WL_DRIVER_NA + 16.0 * I_WRITE_DRIVER_NA
+                        + 16.0 * I_SENSE_AMP_NA + I_SENSE_TIMING_NA + 16.0 * I_PRECHARGE_NA;
+    retention_ua = leakage_at_run_na * 10.0 ** ((TEMP_C - T_LEAK_C) / LEAK_DECADE_C) * 1e-3;
+  end
+
+  // event delays in ps
+  localparam real WordLineDelay = T_WL_NS * 1e3;
+  localparam real PrechargeDelay = T_PRE_NS * 1e3;
+  localparam real LatchDelay = T_LATCH_NS * 1e3;
+
+  // word lines
+  logic [15:0] wwl;
+  logic [15:0] rwl;
+
+  assign #(WordLineDelay) wwl = wen_row;
+  assign #(WordLineDelay) rwl = ren_row;
+  assign #(WordLineDelay) rep_wwl = rep_wen;
+  assign #(WordLineDelay) rep_rwl = rep_ren;
+  assign #(PrechargeDelay) pre_fb = pre_b;
+
+  // array
+  logic [Bits-1:0] memory[Words];
+  realtime         rwl_rise;
+
+  initial begin
+    for (int word = 0; word < Words; word++) memory[word] = 'x;
+    sa_q = '0;
+    rwl_rise = 0;
+  end
+
+  // write while a write word line is up
+  always @* begin
+    for (int word = 0; word < Words; word++) begin
+      if (wwl[word] && wen) begin
+        for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+          case ({foot, wd[bit_index], wdb[bit_index]})
+            3'b110:  memory[word][bit_index] = 1'b1;
+            3'b101:  memory[word][bit_index] = 1'b0;
+            3'b100:  ;
+            default: memory[word][bit_index] = 1'bx;
+          endcase
+        end
+      end
+    end
+  end
+
+  // read
+  always @(posedge (|rwl)) rwl_rise = $realtime;
+
+  function automatic logic [Bits-1:0] read_word();
+    logic [Bits-1:0] word_out;
+    word_out = 'x;
+    if (foot && $countones(rwl) == 1) begin
+      for (int word = 0; word < Words; word++) if (rwl[word]) word_out = memory[word];
+    end
+    return word_out;
+  endfunction
+
+  // In Icarus sae rises with ren_row, ahead of the word line, so the
+  // development is counted from the word line once it is up.
+  always @(posedge sae) begin : resolve
+    realtime developed;
+    developed = rwl_rise;
+    if (!(|rwl)) begin
+      wait (|rwl || !sae);
+      developed = $realtime;
+    end
+    developed += t_develop_ns * 1e3;
+    if (developed > $realtime) #(developed - $realtime);
+    #(LatchDelay);
+    if (sae) sa_q = read_word();
+  end
+
+  always @(negedge sae) begin
+    #(LatchDelay);
+    if (!sae) sa_q = '0;
+  end
+
+endmodule
