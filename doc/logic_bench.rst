@@ -2,19 +2,24 @@ Logic bench
 ===========
 
 The logic bench runs leoretain_ctrl against the real-number model of the
-analog side, both in Icarus. The control logic is simulated from
-rtl/leoretain_ctrl.sv with the kit's Verilog models of its delay cells,
-buffers and gates, and its outputs drive model/leoretain_model.sv with the
-model's default parameters. The model returns pre_fb, the replica word lines
-and sa_q, so the handshakes of the access sequence close through it just as
-they do on the macro. Everything runs at 1 ps resolution.
+analog side, both in Icarus. The control logic drives
+model/leoretain_model.sv with the model's default parameters, and the model
+returns pre_fb, the replica word lines and sa_q, so the handshakes of the
+access sequence close through it just as they do on the macro. Everything
+runs at 1 ps resolution.
 
-Two Icarus runs make up the bench, the self-checking bench
-(rtl/bench/ctrl_bench.sv) and the reset test (rtl/bench/reset_bench.sv).
-rtl/bench/run_logic.py compiles and runs both and prints the three figures
-that the locked rows read. It fails when a source is missing, when either run
-does not compile or stops with an error, and when a count is missing or
-garbled. The sign-off runs it as the command bench ``logic``::
+The bench is made of the self-checking bench (rtl/bench/ctrl_bench.sv) and
+the reset test (rtl/bench/reset_bench.sv), and each runs on two views of the
+logic. One is the RTL, rtl/leoretain_ctrl.sv, with the kit's Verilog models
+of its instantiated cells. The other is the netlist that ``make logic``
+synthesises to build/logic/leoretain_ctrl.v, which is the one the transistor
+benches simulate, so a difference between the RTL and what Yosys made of it
+(the retention guard's asynchronous reset, for example) shows up as a
+failure. rtl/bench/run_logic.py compiles and runs all four, sums their
+counts and prints the three figures that the locked rows read. It fails when
+a source or the netlist is missing, when a run does not compile or stops
+with an error, and when a count is missing or garbled. The sign-off runs it
+as the command bench ``logic``::
 
     signoff sim signoff/leoretain.toml logic --corner tt --out /tmp/logic
 
@@ -155,8 +160,9 @@ line opened later would be cut short at the falling edge. dout must still be
 Results
 -------
 
-From ``signoff sim signoff/leoretain.toml logic --corner tt``, RTL against
-the model with its default parameters.
+From ``signoff sim signoff/leoretain.toml logic --corner tt``, the RTL and
+the synthesised netlist each against the model with its default
+parameters. Every figure sums both views.
 
 .. list-table::
    :header-rows: 1
@@ -168,13 +174,13 @@ the model with its default parameters.
      - 0
      - at most 0
    * - checks
-     - 1876
+     - 3752
      - at least 32
    * - reset_unknowns
      - 0
      - at most 0
 
-.. list-table:: Checks and failures by sequence
+.. list-table:: Checks and failures by sequence, the same in each view
    :header-rows: 1
 
    * - Sequence
@@ -212,7 +218,9 @@ Planted faults
 --------------
 
 Two faults in tests/faults/ are patches to rtl/leoretain_ctrl.sv that the
-sign-off applies to a copy of the project.
+sign-off applies to a copy of the project, where ``make logic`` then
+synthesises the netlist again. The figures below are from ``signoff sim`` on
+such a copy.
 
 .. list-table::
    :header-rows: 1
@@ -224,23 +232,23 @@ sign-off applies to a copy of the project.
    * - ret_guard_clock_edge
      - The retention guard samples ret only at rising edges.
      - logic_failures
-     - 20 failures in ret_after_write, ret_in_high_phase,
-       ret_guard_clock_stopped and reset_in_retention
+     - 40 failures, 20 in each view, in ret_after_write,
+       ret_in_high_phase, ret_guard_clock_stopped and reset_in_retention
    * - dout_without_reset
      - The data-out register has no reset.
      - reset_unknowns
-     - 112 unknown bits (dout in each copy), and 118 failures in
-       after_reset, directed, reset_in_retention and the reset test
+     - 224 unknown bits (dout in each copy of each view), and 236 failures
+       in after_reset, directed, reset_in_retention and the reset test
 
 Timing
 ------
 
-The kit's Verilog cells have zero delay, so in Icarus the sense delay line,
-the precharge-ready and replica-hold delay cells and the line buffers take
-no time. sae rises together with samp, ahead of the read word line, and the
-model counts the bitline development from the word line. The only event
-delays in the bench are the model's word-line, precharge and latch times.
-The bench therefore checks order and function but not margins. The logic's
-timing is held by the flow's static timing at its slow and fast corners, and
-the gaps that its own gates set, the sense moment included, by the
-transistor benches (read_access, access_timing and retention).
+The kit's Verilog cells have zero delay in both views, so in Icarus the
+sense delay line, the precharge-ready and replica-hold delay cells and the
+line buffers take no time. sae rises together with samp, ahead of the read
+word line, and the model counts the bitline development from the word line.
+The only event delays in the bench are the model's word-line, precharge and
+latch times. The bench therefore checks order and function but not margins.
+The logic's timing is held by the flow's static timing at its slow and fast
+corners, and the gaps that its own gates set, the sense moment included, by
+the transistor benches (read_access, access_timing and retention).

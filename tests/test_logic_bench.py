@@ -28,7 +28,11 @@ def test_counts_of_each_bench():
 def test_counts_add_up():
     bench = run_logic.read_counts(case("logic_ctrl_bench"), run_logic.BENCHES["ctrl_bench"])
     reset = run_logic.read_counts(case("logic_reset_bench"), run_logic.BENCHES["reset_bench"])
-    assert run_logic.combine(bench, reset) == {"failures": 6, "checks": 1594, "reset_unknowns": 16}
+    assert run_logic.combine([("ctrl_bench", bench), ("reset_bench", reset)]) == {
+        "failures": 6, "checks": 1594, "reset_unknowns": 16}
+    assert run_logic.combine([("ctrl_bench", bench), ("reset_bench", reset),
+                              ("ctrl_bench", bench), ("reset_bench", reset)]) == {
+        "failures": 12, "checks": 3188, "reset_unknowns": 32}
 
 
 @pytest.mark.parametrize("name", ["logic_missing", "logic_garbled", "logic_negative", "logic_twice"])

@@ -12,6 +12,12 @@ ROOT = Path(__file__).resolve().parents[2]
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 KIT = [CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
 
+# The synthesised netlist comes from make logic, the one the transistor benches use.
+VIEWS = {
+    "rtl": ROOT / "rtl/leoretain_ctrl.sv",
+    "netlist": ROOT / "build/logic/leoretain_ctrl.v",
+}
+
 BENCHES = {
     "ctrl_bench": ("checks", "failures"),
     "reset_bench": ("checks", "failures", "reset_unknowns"),
@@ -44,38 +50,40 @@ def read_counts(text, names):
     return counts
 
 
-def combine(bench_counts, reset_counts):
-    return {
-        "failures": bench_counts["failures"] + reset_counts["failures"],
-        "checks": bench_counts["checks"] + reset_counts["checks"],
-        "reset_unknowns": reset_counts["reset_unknowns"],
-    }
+def combine(results):
+    """Sums over every run; results holds (bench, counts) pairs."""
+    totals = {"failures": 0, "checks": 0, "reset_unknowns": 0}
+    for bench, counts in results:
+        for name in BENCHES[bench]:
+            totals[name] += counts[name]
+    return totals
 
 
-def run_bench(top, model, out):
-    sources = [ROOT / "rtl/leoretain_ctrl.sv", model, ROOT / f"rtl/bench/{top}.sv"] + KIT
+def run_bench(top, view, model, out):
+    sources = [VIEWS[view], model, ROOT / f"rtl/bench/{top}.sv"] + KIT
     for source in sources:
         if not source.is_file():
             raise BenchError(f"missing source {source}")
 
     # a stale image from an earlier run must never be simulated
-    image = out / f"{top}.vvp"
+    name = f"{top}_{view}"
+    image = out / f"{name}.vvp"
     image.unlink(missing_ok=True)
 
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(source) for source in sources],
         capture_output=True, text=True)
-    (out / f"{top}.compile.log").write_text(compile_run.stdout + compile_run.stderr)
+    (out / f"{name}.compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0 or not image.is_file():
-        raise BenchError(f"{top} did not compile, see {top}.compile.log")
+        raise BenchError(f"{name} did not compile, see {name}.compile.log")
 
     sim_run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=out)
-    (out / f"{top}.log").write_text(sim_run.stdout + sim_run.stderr)
+    (out / f"{name}.log").write_text(sim_run.stdout + sim_run.stderr)
     for line in (sim_run.stdout + sim_run.stderr).splitlines():
         if SUMMARY.match(line):
-            print(line)
+            print(f"{view:<8} {line}")
     if sim_run.returncode != 0:
-        raise BenchError(f"{top} stopped with exit code {sim_run.returncode}, see {top}.log")
+        raise BenchError(f"{name} stopped with exit code {sim_run.returncode}, see {name}.log")
 
     return read_counts(sim_run.stdout, BENCHES[top])
 
@@ -89,14 +97,16 @@ def main():
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
+    results = []
     try:
-        bench_counts = run_bench("ctrl_bench", Path(args.model), out)
-        reset_counts = run_bench("reset_bench", Path(args.model), out)
+        for view in VIEWS:
+            for bench in BENCHES:
+                results.append((bench, run_bench(bench, view, Path(args.model), out)))
     except (BenchError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name, value in combine(bench_counts, reset_counts).items():
+    for name, value in combine(results).items():
         print(f"{name} = {value}")
     return 0
 
