@@ -306,8 +306,10 @@ module ctrl_bench;
     #SetupTime clk = 1'b1;
     #1000 ret = 1'b1;
     #1000 check(foot === 1'b1, "footer on while the write is under way");
-    check(wen === 1'b1 && wen_row === 16'd1 << 11, "write under way after ret rose");
-    #(HighTime - 2000) clk = 1'b0;
+    #(HighTime - 2100);
+    check(foot === 1'b1 && wen === 1'b1 && wen_row === 16'd1 << 11,
+          "write still under way just before the falling edge");
+    #100 clk = 1'b0;
     ce = 1'b0;
     #SettleTime;
     check(seen_wen_row === 16'd1 << 11 && seen_ren_row === 16'd0, "the write finished");
