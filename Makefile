@@ -15,12 +15,20 @@ HALF_STEP_BENCHES := function
 HALF_STEP_BENCHES += supply_current
 HALF_STEP_CORNER ?= tt
 
-.PHONY: all logic netlists stimuli layout rule_check picture function crossings test half-step signoff characterization clean
+.PHONY: all logic model netlists stimuli layout rule_check picture function crossings test half-step signoff characterization clean
 
-all: logic netlists stimuli layout
+all: logic model netlists stimuli layout
 
 logic:
 	$(MAKE) -C rtl
+
+# The model bench compiles the model again with the parameters it measures.
+# This build only makes sure that the source compiles before a sign-off run.
+model: build/model/leoretain_model.vvp
+
+build/model/leoretain_model.vvp: model/leoretain_model.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $<
 
 netlists: $(GENERATED_NETLISTS)
 

@@ -6,38 +6,44 @@
 // once the read bitline has developed and sae has risen. The access time, the
 // read and write energy and the retention current are computed from the
 // parameters below, which the model bench measures on the blocks at its own
-// corner. The defaults are the typical-corner values of that bench.
+// corner.
 module leoretain_model #(
+    // Defaults are the model bench's figures at tt (1.2 V, 27 C) on the
+    // extracted array, from signoff sim of the model bench at tt.
+
     // corner
     parameter real VDD_V  = 1.2,
     parameter real TEMP_C = 27.0,
 
-    // timing, measured from ren_row rising
-    parameter real T_WL_NS          = 0.2,   // placeholder until the model bench sets it
-    parameter real T_PRE_NS         = 0.3,   // placeholder until the model bench sets it
-    parameter real T_SENSE_DELAY_NS = 1.5,   // placeholder until the model bench sets it
-    parameter real T_LATCH_NS       = 0.2,   // placeholder until the model bench sets it
+    // timing, each from ren_row rising except T_PRE_NS and T_LATCH_NS
+    parameter real T_WL_NS          = 0.3525,
+    parameter real T_PRE_NS         = 0.0935,   // pre_b 10% to 90% at the precharge gates
+    parameter real T_SENSE_DELAY_NS = 1.4185,
+    parameter real T_LATCH_NS       = 0.6952,   // from sae rising
 
     // read bitline development
-    parameter real C_RBL_FF    = 20.0,       // placeholder until the model bench sets it
-    parameter real I_READ_UA   = 20.0,       // placeholder until the model bench sets it
-    parameter real DV_SENSE_MV = 285.0,
+    parameter real C_RBL_FF    = 24.08,
+    parameter real I_READ_UA   = 59.81,
+    parameter real DV_SENSE_MV = 285.0,         // 150 mV reference offset and 135 mV margin
 
     // switched capacitance and measured charge per access
-    parameter real C_WL_FF       = 20.0,     // placeholder until the model bench sets it
-    parameter real C_BL_FF       = 20.0,     // placeholder until the model bench sets it
-    parameter real Q_SENSE_FC    = 100.0,    // placeholder until the model bench sets it
-    parameter real Q_WL_DRIVE_FC = 10.0,     // placeholder until the model bench sets it
+    parameter real C_RWL_FF      = 38.76,
+    parameter real C_WWL_FF      = 48.11,
+    parameter real C_BL_FF       = 17.13,
+    parameter real Q_SENSE_FC    = 817.3,       // sense_timing and all sixteen sense amplifiers
+    parameter real Q_WL_DRIVE_FC = 22.58,       // one wl_driver less its word line's C x VDD
 
-    // block leakage in retention at the settled footed ground, and its slope
-    parameter real I_ARRAY_NA        = 300.0,  // placeholder until the model bench sets it
-    parameter real I_WL_DRIVER_NA    = 5.0,    // placeholder until the model bench sets it
-    parameter real I_WRITE_DRIVER_NA = 2.0,    // placeholder until the model bench sets it
-    parameter real I_SENSE_AMP_NA    = 1.0,    // placeholder until the model bench sets it
-    parameter real I_SENSE_TIMING_NA = 5.0,    // placeholder until the model bench sets it
-    parameter real I_PRECHARGE_NA    = 0.5,    // placeholder until the model bench sets it
-    parameter real T_LEAK_C          = 27.0,   // temperature of the leakage runs
-    parameter real LEAK_DECADE_C     = 40.0    // placeholder until the model bench sets it
+    // retention current of one block at the settled footed ground
+    parameter real I_ARRAY_NA        = 4.975,
+    parameter real I_WL_DRIVER_NA    = 0.0979,
+    parameter real I_WRITE_DRIVER_NA = 0.0037,
+    parameter real I_SENSE_AMP_NA    = 0.0197,
+    parameter real I_SENSE_TIMING_NA = 0.3255,
+    parameter real I_PRECHARGE_NA    = 0.0247,
+    parameter real T_LEAK_C          = 27.0,
+    // The footed ground falls as the footer warms, so the array's current
+    // rises far more slowly with temperature than a lone device's.
+    parameter real LEAK_DECADE_C     = 100.5
 ) (
     input  logic        pre_b,
     input  logic        wen,
@@ -76,9 +82,9 @@ module leoretain_model #(
 
     // Half the columns discharge their rbl in a read and one bitline of every
     // column in a write, and each is restored by precharge from vdda.
-    read_energy_pj = ((2.0 * C_WL_FF + 0.5 * Bits * C_RBL_FF) * VDD_V * VDD_V
+    read_energy_pj = ((2.0 * C_RWL_FF + 0.5 * Bits * C_RBL_FF) * VDD_V * VDD_V
                       + (Q_SENSE_FC + 2.0 * Q_WL_DRIVE_FC) * VDD_V) * 1e-3;
-    write_energy_pj = ((2.0 * C_WL_FF + Bits * C_BL_FF) * VDD_V * VDD_V
+    write_energy_pj = ((2.0 * C_WWL_FF + Bits * C_BL_FF) * VDD_V * VDD_V
                        + 2.0 * Q_WL_DRIVE_FC * VDD_V) * 1e-3;
 
     leakage_at_run_na = I_ARRAY_NA + 17.0 * I_WL_DRIVER_NA + 16.0 * I_WRITE_DRIVER_NA
