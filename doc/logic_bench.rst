@@ -3,7 +3,8 @@ Logic bench
 
 The logic bench runs leoretain_ctrl against the real-number model of the
 analog side, both in Icarus. The control logic drives
-model/leoretain_model.sv with the model's default parameters, and the model
+model/leoretain_model.sv with the model's default parameters (the model
+bench's figures at tt, see doc/model.rst), and the model
 returns pre_fb, the replica word lines and sa_q, so the handshakes of the
 access sequence close through it just as they do on the macro. Everything
 runs at 1 ps resolution.
