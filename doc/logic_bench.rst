@@ -4,10 +4,9 @@ Logic bench
 The logic bench runs leoretain_ctrl against the real-number model of the
 analog side, both in Icarus. The control logic drives
 model/leoretain_model.sv with the model's default parameters (the model
-bench's figures at tt, see doc/model.rst), and the model
-returns pre_fb, the replica word lines and sa_q, so the handshakes of the
-access sequence close through it just as they do on the macro. Everything
-runs at 1 ps resolution.
+bench's figures at tt, see doc/model.rst), and the model returns pre_fb, the
+replica word lines and sa_q, so the handshakes of the access sequence close
+through it just as they do on the macro. Everything runs at 1 ps resolution.
 
 The bench is made of the self-checking bench (rtl/bench/ctrl_bench.sv) and
 the reset test (rtl/bench/reset_bench.sv), and each runs on two views of the
