@@ -134,6 +134,18 @@ figures. Last, it runs the read_access deck once on the whole macro with the
 logic as transistors and the extracted array, and prints the model's access
 error against it.
 
+A longer delay line
+-------------------
+
+Because the sense delay is traced in the logic's netlist, the model follows a
+change of the delay line. With the planted fault tests/faults/sense_delay_long.patch
+(ten delay cells in place of four) the model bench at tt gave 4.170 ns for
+the model against 4.426 ns for the transistors, an error of 5.78%, so the
+model_access_error row cannot catch that fault. The read_access row does: at
+ss_cold the same patch gave 5.614 ns against its 5 ns limit, where eight
+cells still gave 4.716 ns (both from signoff sim of read_access at ss_cold on
+the extracted array).
+
 Results at tt
 -------------
 
@@ -154,34 +166,34 @@ schematics, and the energy and retention figures are the model's.
      - 1.419 ns
      - logic netlist as transistors
    * - T_LATCH_NS
-     - 0.695 ns
+     - 0.694 ns
      - schematic
    * - C_RBL_FF, I_READ_UA, development
      - 24.1 fF, 59.8 uA, 0.115 ns
      - extracted array, schematic cell
    * - model_access_ns
-     - 2.114 ns
+     - 2.113 ns
      - model
    * - transistor_access_ns
      - 2.223 ns
      - whole macro, extracted array
    * - access_error_pct
-     - 4.92 %
+     - 4.96 %
      - model against extracted array (limit 15%)
    * - read_energy_pj
-     - 1.424 pJ
+     - 1.426 pJ
      - model
    * - write_energy_pj
-     - 0.587 pJ
+     - 0.588 pJ
      - model
    * - model_retention_ua
      - 0.0077 uA
      - model, array at its settled 0.084 V
 
-The model is early by 109 ps. Most of it is the sense delay (1.419 against
-1.486 ns in the whole macro) and the latch (0.695 against 0.737 ns), which
+The model is early by 110 ps. Most of it is the sense delay (1.419 against
+1.486 ns in the whole macro) and the latch (0.694 against 0.737 ns), which
 the block decks measure with ideal inputs and a quiet supply.
 
-The bench took about 600 CPU-seconds at tt: 340 s for the transistor access,
-150 s for the read-path deck, 53 s for the array's leakage sweeps and 39 s
+The bench took about 560 CPU-seconds at tt: 306 s for the transistor access,
+154 s for the read-path deck, 54 s for the array's leakage sweeps and 39 s
 for the capacitance ramps.

@@ -19,7 +19,7 @@ module leoretain_model #(
     parameter real T_WL_NS          = 0.3525,
     parameter real T_PRE_NS         = 0.0935,   // pre_b 10% to 90% at the precharge gates
     parameter real T_SENSE_DELAY_NS = 1.4185,
-    parameter real T_LATCH_NS       = 0.6952,   // from sae rising
+    parameter real T_LATCH_NS       = 0.6944,   // from sae rising
 
     // read bitline development
     parameter real C_RBL_FF    = 24.08,
@@ -30,8 +30,8 @@ module leoretain_model #(
     parameter real C_RWL_FF      = 38.76,
     parameter real C_WWL_FF      = 48.11,
     parameter real C_BL_FF       = 17.13,
-    parameter real Q_SENSE_FC    = 817.3,       // sense_timing and all sixteen sense amplifiers
-    parameter real Q_WL_DRIVE_FC = 22.58,       // one wl_driver less its word line's C x VDD
+    parameter real Q_SENSE_FC    = 818.5,       // sense_timing and all sixteen sense amplifiers
+    parameter real Q_WL_DRIVE_FC = 22.64,       // one wl_driver less its word line's C x VDD
 
     // retention current of one block at the settled footed ground
     parameter real I_ARRAY_NA        = 4.975,

@@ -43,12 +43,10 @@ def environment():
         raise BenchError(f"{missing} is not set; the bench runs under signoff") from None
 
 
-def includes(env, blocks=BLOCKS, logic=False):
+def includes(env):
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
-    lines += [f".include {ROOT / 'cells' / (block + '.spice')}" for block in blocks]
+    lines += [f".include {ROOT / 'cells' / (block + '.spice')}" for block in BLOCKS]
     lines.append(f".include {STDCELL}")
-    if logic:
-        lines += [f".include {LOGIC}", f".include {MACRO}"]
     return lines
 
 
@@ -212,8 +210,8 @@ def read_path_deck(env):
         "rvref vref_source vref 1k",
         "cvref vref 0 1p",
         "",
-        "* read_go rises at 1 ns for 4 ns, pre_b rises at 1 ns",
-        "vgo go_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 5n 0 5.05n {vdd})",
+        "* read_go high from 1 ns to 3 ns, pre_b rises at 1 ns",
+        "vgo go_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})",
         "xgo go_in go_n vddd 0 sg13g2_inv_1",
         "vpre_in pre_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
         "xpre_in pre_in pre_n vddd 0 sg13g2_inv_1",
@@ -264,6 +262,7 @@ def read_path_deck(env):
         f"meas tran t_ren when v(ren_row_0)={half} rise=1",
         f"meas tran t_rwl when v(rwl_0)={half} rise=1",
         f"meas tran t_sae when v(sae)={half} rise=1",
+        f"meas tran t_sae_fall when v(sae)={half} fall=1",
         f"meas tran t_pre_low when v(pre_b)={0.1 * env['vdd']} rise=1",
         f"meas tran t_pre_high when v(pre_b)={0.9 * env['vdd']} rise=1",
         "meas tran q_wl integ vwl#branch from=0.5n to=9n",
@@ -283,18 +282,25 @@ def read_path_deck(env):
         "let t_pre_ns = (t_pre_high - t_pre_low) * 1e9",
         "let q_wl_fc = -q_wl * 1e15",
         "let q_sense_fc = -q_sense * 1e15",
+        "let sae_fall_ns = t_sae_fall * 1e9",
         "echo \"t_wl_ns = $&t_wl_ns\"",
         "echo \"t_sense_delay_ns = $&t_sense_delay_ns\"",
         "echo \"t_latch_ns = $&t_latch_ns\"",
         "echo \"t_pre_ns = $&t_pre_ns\"",
         "echo \"q_wl_fc = $&q_wl_fc\"",
         "echo \"q_sense_fc = $&q_sense_fc\"",
+        "echo \"sae_fall_ns = $&sae_fall_ns\"",
         "rusage time",
         ".endc",
         ".end",
     ]
     text = run_ngspice(env, "read_path", lines)
-    return figures.parse_figures(text, ["t_wl_ns", "t_sense_delay_ns", "t_latch_ns", "t_pre_ns", "q_wl_fc", "q_sense_fc"])
+    found = figures.parse_figures(text, ["t_wl_ns", "t_sense_delay_ns", "t_latch_ns", "t_pre_ns", "q_wl_fc", "q_sense_fc", "sae_fall_ns"])
+
+    # the sense charge is counted to 9 ns and needs the reset after sae to be over
+    if found["sae_fall_ns"] > 7.0:
+        raise BenchError(f"sae falls at {found['sae_fall_ns']:.2f} ns, too late for the 9 ns read-path run")
+    return found
 
 
 def capacitance_deck(env):
