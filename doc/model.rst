@@ -27,10 +27,12 @@ and the latch then resolves in T_LATCH:
    t_develop = C_RBL_FF * DV_SENSE_MV / I_READ_UA
    access    = max(T_WL_NS + t_develop, T_SENSE_DELAY_NS) + T_LATCH_NS
 
-At every corner of this design the delay line is the later of the two, so the
-development term only shows how much margin it leaves.
+The access_timing bench finds the delay line five to twelve times later than
+the development at every corner, so the development term only shows how much
+margin the delay line leaves.
 
-A read charges the read word line and the replica read word line, and
+The energies are drawn from the analog supply. A read charges the read word
+line and the replica read word line, and
 precharge restores the read bitline of every column that read a 0. We take
 half the columns as discharging, as in a checkerboard. A write charges the
 write word line and its replica and restores one bitline of every column.
