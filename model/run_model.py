@@ -2,7 +2,6 @@
 """Model bench: block runs at the run's corner, the model in Icarus, one transistor access."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
