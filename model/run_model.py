@@ -113,10 +113,10 @@ def kit_pins():
     return pins
 
 
-def logic_instances():
-    """(name, output, inputs, cell) of every kit cell in the synthesised logic."""
+def logic_instances(netlist):
+    """(name, output, inputs, cell, nets) of every kit cell in the synthesised logic."""
     pins = kit_pins()
-    text = LOGIC.read_text().replace("\n+", " ")
+    text = Path(netlist).read_text().replace("\n+", " ")
     ports = set()
     cells = []
     for line in text.splitlines():
@@ -134,17 +134,17 @@ def logic_instances():
             inputs = [nets[pin] for pin in pins[cell] if pin not in outputs + ["VDD", "VSS"]]
             cells.append((fields[0], nets[outputs[0]], inputs, cell, fields[1:-1]))
     if not cells:
-        raise BenchError(f"no kit cells found in {LOGIC}")
+        raise BenchError(f"no kit cells found in {netlist}")
     return ports, cells
 
 
-def read_path_lines():
+def read_path_lines(netlist=LOGIC):
     """Kit cells from read_go to sae, samp and the row enables, plus pre_b's buffer.
 
     The path is traced in the synthesised netlist, so a change in the logic's
     delay line reaches the model's sense delay.
     """
-    ports, cells = logic_instances()
+    ports, cells = logic_instances(netlist)
     drivers = {output: (name, inputs, cell, nets) for name, output, inputs, cell, nets in cells}
     tie_high = {output for name, output, inputs, cell, nets in cells if cell == "sg13g2_tiehi"}
     if "read_go" not in drivers or "pre_b" not in drivers:

@@ -61,3 +61,27 @@ def test_leakage_decade():
     assert figures.leakage_decade_c(1.0, 27.0, 2.0, 47.0) == pytest.approx(66.44, abs=0.01)
     with pytest.raises(ValueError):
         figures.leakage_decade_c(1000.0, 27.0, 100.0, 67.0)
+
+
+def test_read_path_trace():
+    import run_model
+
+    lines = run_model.read_path_lines(os.path.join(CASES, "model_logic.spice"))
+    cells = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("x")}
+    assert [name for name in cells if "sense_delay" in name] == ["xg_sense_delay_0_u_cell", "xg_sense_delay_1_u_cell"]
+    assert cells["xu_sae_buf"][:2] == ["sae", "sense_delay_2"]
+    # the selected row is enabled, the other held off, the replica gate tied high
+    assert cells["xg_row_0_u_ren"][:3] == ["ren_row_0", "read_go", "vddd"]
+    assert cells["xg_row_1_u_ren"][:3] == ["ren_row_1", "read_go", "vss"]
+    assert cells["xu_rep_ren"][:3] == ["rep_ren", "read_go", "vddd"]
+    # read_go's driver takes the stimulus on its first input, pre_b's buffer on its only one
+    assert cells["xu_read_go"][:3] == ["read_go", "go_in", "vddd"]
+    assert cells["xu_pre_b_buf"][:2] == ["pre_b", "pre_in"]
+    assert "xu_pre_ready" not in cells
+
+
+def test_read_path_without_sae_fails():
+    import run_model
+
+    with pytest.raises(run_model.BenchError):
+        run_model.read_path_lines(os.path.join(CASES, "model_logic_no_sae.spice"))
