@@ -65,32 +65,24 @@ module leoretain_model #(
   localparam int Words = 16;
   localparam int Bits = 16;
 
-  // figures
-  real t_develop_ns;
-  real access_ns;
-  real read_energy_pj;
-  real write_energy_pj;
-  real leakage_at_run_na;
-  real retention_ua;
-
   // access = max(T_WL + C_RBL * DV / I_READ, T_SENSE_DELAY) + T_LATCH
-  // fF * mV / uA gives ps, and fF * V * V gives fJ.
-  initial begin
-    t_develop_ns = C_RBL_FF * DV_SENSE_MV / I_READ_UA * 1e-3;
-    access_ns = ((T_WL_NS + t_develop_ns > T_SENSE_DELAY_NS) ?
-                 T_WL_NS + t_develop_ns : T_SENSE_DELAY_NS) + T_LATCH_NS;
+  // fF * mV / uA gives ps, and fF * V * V gives fJ. The figures are set in
+  // their declarations, so that they hold their values from time 0.
+  real t_develop_ns = C_RBL_FF * DV_SENSE_MV / I_READ_UA * 1e-3;
+  real access_ns = ((T_WL_NS + t_develop_ns > T_SENSE_DELAY_NS) ?
+                    T_WL_NS + t_develop_ns : T_SENSE_DELAY_NS) + T_LATCH_NS;
 
-    // Half the columns discharge their rbl in a read and one bitline of every
-    // column in a write, and each is restored by precharge from vdda.
-    read_energy_pj = ((2.0 * C_RWL_FF + 0.5 * Bits * C_RBL_FF) * VDD_V * VDD_V
-                      + (Q_SENSE_FC + 2.0 * Q_WL_DRIVE_FC) * VDD_V) * 1e-3;
-    write_energy_pj = ((2.0 * C_WWL_FF + Bits * C_BL_FF) * VDD_V * VDD_V
-                       + 2.0 * Q_WL_DRIVE_FC * VDD_V) * 1e-3;
+  // Half the columns discharge their rbl in a read and one bitline of every
+  // column in a write, and each is restored by precharge from vdda.
+  real read_energy_pj = ((2.0 * C_RWL_FF + 0.5 * Bits * C_RBL_FF) * VDD_V * VDD_V
+                         + (Q_SENSE_FC + 2.0 * Q_WL_DRIVE_FC) * VDD_V) * 1e-3;
+  real write_energy_pj = ((2.0 * C_WWL_FF + Bits * C_BL_FF) * VDD_V * VDD_V
+                          + 2.0 * Q_WL_DRIVE_FC * VDD_V) * 1e-3;
 
-    leakage_at_run_na = I_ARRAY_NA + 17.0 * I_WL_DRIVER_NA + 16.0 * I_WRITE_DRIVER_NA
-                        + 16.0 * I_SENSE_AMP_NA + I_SENSE_TIMING_NA + 16.0 * I_PRECHARGE_NA;
-    retention_ua = leakage_at_run_na * 10.0 ** ((TEMP_C - T_LEAK_C) / LEAK_DECADE_C) * 1e-3;
-  end
+  // retention sum, scaled from the leakage runs' temperature
+  real leakage_at_run_na = I_ARRAY_NA + 17.0 * I_WL_DRIVER_NA + 16.0 * I_WRITE_DRIVER_NA
+                           + 16.0 * I_SENSE_AMP_NA + I_SENSE_TIMING_NA + 16.0 * I_PRECHARGE_NA;
+  real retention_ua = leakage_at_run_na * 10.0 ** ((TEMP_C - T_LEAK_C) / LEAK_DECADE_C) * 1e-3;
 
   // event delays in ps
   localparam real WordLineDelay = T_WL_NS * 1e3;
