@@ -39,7 +39,8 @@ $(GENERATED_NETLISTS): cells/write_netlists.py
 
 stimuli: $(STIMULI) benches/array_state.inc
 
-$(STIMULI): benches/stimulus.py
+# sense_delay.inc takes its cell count from SenseDelayCells in the RTL
+$(STIMULI): benches/stimulus.py rtl/leoretain_ctrl.sv
 	$(PYTHON) benches/stimulus.py
 
 benches/array_state.inc: benches/array_state.py

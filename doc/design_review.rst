@@ -57,14 +57,19 @@ that later changes moved are given as they stand now, with their run.
        access bench fired sae itself.
      - high
      - read_access runs the whole macro with the logic's own delay line.
-       The model is not built yet.
+       The model takes access as the word line plus the later of the
+       delay line and the development, plus the latch, with the delay line
+       traced in the logic's netlist and simulated at the model's corner.
      - read_access row, vref minus rbl printed at sae.
      - Fixed for the transistors. read_access 2.932 ns at ss_cold on the
        extracted array with the logic's delay line and the shared
        sense_timing (CI). On the schematic array the same bench gave
        3.095 ns, with vref minus rbl at sae 126.4 mV for a 1 and 916.8 mV
        for a 0 (``signoff sim signoff/leoretain.toml read_access --corner
-       ss_cold``). The model is not built yet.
+       ss_cold``). The model's access time lies 4.92% from one
+       transistor access on the extracted array at tt
+       (model_access_error, ``signoff sim signoff/leoretain.toml model
+       --corner tt``, doc/model.rst).
    * - R5
      - ff_hot. Tail on before isolation off pulls charge from vref; fifteen
        discharging columns push current into vref before sae.
@@ -103,9 +108,14 @@ that later changes moved are given as they stand now, with their run.
      - high
      - Every register reset, two-flop reset synchroniser, wen, wd, wdb,
        samp and sae low in reset.
-     - Reset test in Icarus (not built yet); every macro bench starts from
-       reset.
-     - Fixed in the logic (every register reset, two-flop synchroniser). The Icarus reset test is not built yet and is pending.
+     - Reset test in Icarus, with releases at seven points of the cycle,
+       one in the middle of clock high (reset_unknowns row); every macro
+       bench starts from reset.
+     - Fixed in the logic (every register reset, two-flop synchroniser).
+       The reset test finds 0 unknown output bits on the RTL and on the
+       synthesised netlist (``signoff sim signoff/leoretain.toml logic
+       --corner tt``, doc/logic_bench.rst), and the planted fault
+       dout_without_reset gives 224.
    * - R8
      - ff_hot. A symmetric latch comes out of the operating point at its
        metastable point and the hold current divides two crowbar currents.
@@ -209,31 +219,32 @@ that later changes moved are given as they stand now, with their run.
      - Set the guard asynchronously from ret and release it on the clock.
      - Icarus sequences of ret with the clock stopped.
      - Fixed in the logic (doc/failures/ret-guard-clock-stopped.md). The
-       Icarus sequence comes with the logic bench and is listed on
-       signoff/pending.
+       logic bench's guard sequence (ret with the clock stopped, an access
+       at the first edge after ret falls refused, the next one taken)
+       passes on the RTL and the synthesised netlist, and the planted fault
+       ret_guard_clock_edge fails it (doc/logic_bench.rst).
    * - R17
      - tt and ss at 125 C. With a 10 ns step bound the retention bench's
        latch decided within one step, against the input difference.
      - high
      - Every bench that senses bounds the step during sensing.
      - Each sensing bench once more with half its bound, outside CI.
-     - Partly fixed. access_timing and read_after_write bound the step at
-       20 ps over the whole run. With 10 ps at ss_cold, access_timing gave
+     - Fixed. access_timing and read_after_write bound the step at 20 ps
+       over the whole run. With 10 ps at ss_cold, access_timing gave
        915.75 against 915.85 mV, a gap of 0.973 against 0.975 ns and 48 of
        48 bits, and read_after_write (nominal cell) 909.85 against
        909.89 mV, and sa_offset at tt (nominal) -0.699 mV with 5 and 10 ps
-       (schematic, outside CI). read_access, which keeps ngspice's default
-       bound of 0.1 ns, gave 3.005 ns with 50 ps against 3.095 ns, so its
-       access time moves by about one step. A 20 ps bound stopped that
-       bench at 130 ns on a too small time step, at a clock edge, with
-       trapezoidal and with gear integration, so it keeps the default bound
-       for now. function and supply_current hold a 50 ps bound over the
-       whole run, and ``make half-step`` ran both at tt with 25 ps: every bit
-       the same, vref excursion 9.61 against 9.65 mV and supply current
-       45.36 against 45.35 uA (schematic, before the PMOS LECTOR change,
-       doc/half_step.rst). The retention bench keeps its
-       10 ns bound and runs its readback at ff_hot only. Listed on
-       signoff/pending.
+       (schematic, outside CI). function, supply_current and read_access
+       hold a 50 ps bound over the whole run, and ``make half-step`` ran
+       function and supply_current at tt with 25 ps: every bit the same,
+       vref excursion 9.61 against 9.65 mV and supply current 45.36 against
+       45.35 uA (schematic, before the PMOS LECTOR change). read_access at
+       ss_cold gave 2.8625 ns with 50 ps and 2.8374 ns with 25 ps, every
+       column latched (extracted array). The retention bench bounds the
+       step at 50 ps from 2 to 6 ns after each of its three reads with the
+       corners of a guard pulse, and gave 96 bits and 0.797258 uA with
+       50 ps and 96 bits and 0.797257 uA with 25 ps at ff_hot (extracted
+       array). All in doc/half_step.rst.
    * - R18
      - ff_hot, ret high. The logic supply drew 6.09 uA beside 0.859 uA on
        vdda, and no figure showed it.
@@ -301,8 +312,9 @@ that later changes moved are given as they stand now, with their run.
      - The footer follows ret during reset.
      - Icarus sequence of a reset in retention with the clock stopped.
      - Fixed in the logic (doc/failures/footer-reset-in-retention.md). The
-       Icarus sequence comes with the logic bench and is listed on
-       signoff/pending.
+       logic bench's sequence of a reset pulse in retention with the clock
+       stopped checks that foot stays low until ret falls, and passes on
+       the RTL and the synthesised netlist (doc/logic_bench.rst).
    * - S1
      - sf corner, 1.08 V, ret high for hours. Off PMOS pull-ups feed the
        footed ground and only the off footer drains it, so the ground can
@@ -339,6 +351,11 @@ that later changes moved are given as they stand now, with their run.
      - ret is not taken as a level by the access path. The footer opens
        from the level of ret only once clk, the access and the replica word
        lines are low; clk must stop low in retention.
-     - Icarus sequence check of the logic (not built yet);
-       retention bench raises ret after a read with the clock stopped low.
-     - Fixed in the logic. The retention bench raises ret 1 ns after the edge that accepts a read and checks that dout holds the read word through retention (retention_readback row). The Icarus sequence check is not built yet.
+     - Icarus sequence check of the logic (ret raised right after a write
+       and in the high phase); retention bench raises ret after a read with
+       the clock stopped low.
+     - Fixed in the logic. The retention bench raises ret 1 ns after the
+       edge that accepts a read and checks that dout holds the read word
+       through retention (retention_readback row). The logic bench raises
+       ret right after a write and reads the word back after retention
+       (doc/logic_bench.rst).

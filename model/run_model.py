@@ -37,6 +37,8 @@ def environment():
             "corner": os.environ["SIGNOFF_CORNER"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
+            # make half-step runs the bench with step_scale at 0.5
+            "step_scale": float(os.environ.get("SIGNOFF_STEP_SCALE", os.environ.get("SIGNOFF_step_scale", "1"))),
         }
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; the bench runs under signoff") from None
@@ -257,7 +259,7 @@ def read_path_deck(env):
         "set num_threads=1",
         f"save ren_row_0 rwl_0 sae pre_b vwl#branch vsense#branch {outputs}",
         "* a latch resolves in tens of ps, so the step is bounded by 10 ps",
-        "tran 10p 9n 0 10p",
+        f"tran 10p 9n 0 {10 * env['step_scale']:g}p",
         f"meas tran t_ren when v(ren_row_0)={half} rise=1",
         f"meas tran t_rwl when v(rwl_0)={half} rise=1",
         f"meas tran t_sae when v(sae)={half} rise=1",
@@ -471,7 +473,8 @@ def transistor_access(env):
     source = (ROOT / "benches/read_access.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     lines = ["transistor_access: whole macro, logic as transistors, extracted array"]
     lines += includes(env)
-    lines += source[1:]
+    lines += [f".param step_scale={env['step_scale']:g}" if line.startswith(".param step_scale=") else line
+              for line in source[1:]]
     text = run_ngspice(env, "transistor_access", lines)
     found = figures.parse_figures(text, ["t_access_ns", "columns_not_latched", "t_sae_ns"])
     if found["columns_not_latched"] != 0:
@@ -538,6 +541,7 @@ endmodule
 def main():
     env = environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
+    print(f"model bench at {env['corner']}, step bounds scaled by {env['step_scale']:g}")
     write_spiceinit(env)
     for path in [STDCELL, LOGIC, MACRO] + [ROOT / "cells" / f"{block}.spice" for block in BLOCKS]:
         if not path.exists():

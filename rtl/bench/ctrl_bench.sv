@@ -36,49 +36,7 @@ module ctrl_bench;
   logic        rep_wwl;
   logic        rep_rwl;
 
-  leoretain_ctrl u_ctrl (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .ret    (ret),
-      .ce     (ce),
-      .we     (we),
-      .addr   (addr),
-      .din    (din),
-      .sa_q   (sa_q),
-      .pre_fb (pre_fb),
-      .rep_wwl(rep_wwl),
-      .rep_rwl(rep_rwl),
-      .dout   (dout),
-      .pre_b  (pre_b),
-      .wen    (wen),
-      .wd     (wd),
-      .wdb    (wdb),
-      .samp   (samp),
-      .sae    (sae),
-      .foot   (foot),
-      .wen_row(wen_row),
-      .ren_row(ren_row),
-      .rep_wen(rep_wen),
-      .rep_ren(rep_ren)
-  );
-
-  leoretain_model u_model (
-      .pre_b  (pre_b),
-      .wen    (wen),
-      .wd     (wd),
-      .wdb    (wdb),
-      .samp   (samp),
-      .sae    (sae),
-      .foot   (foot),
-      .wen_row(wen_row),
-      .ren_row(ren_row),
-      .rep_wen(rep_wen),
-      .rep_ren(rep_ren),
-      .sa_q   (sa_q),
-      .pre_fb (pre_fb),
-      .rep_wwl(rep_wwl),
-      .rep_rwl(rep_rwl)
-  );
+  leoretain_macro_model u_macro (.*);
 
   // reference memory
   logic [15:0] reference[16];

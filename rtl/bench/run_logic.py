@@ -60,7 +60,7 @@ def combine(results):
 
 
 def run_bench(top, view, model, out):
-    sources = [VIEWS[view], model, ROOT / f"rtl/bench/{top}.sv"] + KIT
+    sources = [VIEWS[view], model, ROOT / "rtl/bench/macro_model.sv", ROOT / f"rtl/bench/{top}.sv"] + KIT
     for source in sources:
         if not source.is_file():
             raise BenchError(f"missing source {source}")

@@ -39,15 +39,19 @@ Every figure below is from the `signoff run` of each configuration inside `.ci/r
 | retention_current_stretch | at most 0.7 uA | ff_hot | 0.797 uA | missed (stretch) | extracted array | CI |
 | hold_ratio | at most 0.6 | ff_hot | 1.060 | not met, out of reach with three recorded attempts, best 1.033 (doc/attempts/hold_ratio_1.md to _3.md) | schematic | CI |
 | hold_ratio_stretch | at most 0.3 | ff_hot | 1.060 | missed (stretch) | schematic | CI |
-| read_access | at most 5 ns | ss_cold | 2.932 ns | met | extracted array | CI |
+| read_access | at most 5 ns | ss_cold | @READ_ACCESS@ ns | met | extracted array | CI |
 | hold_snm, worst of 50 samples at 1.08 V | at least 80 mV | each | 165.0 (tt), 150.4 (ss_cold), 127.5 (ff_hot), 130.9 (sf_cold), 207.0 mV (fs_hot) | met | schematic | CI |
 | sa_offset, sigma of 50 samples | at most 15 mV | tt | 7.35 mV | met | schematic | CI |
 | supply_current | at most 250 uA | tt | 43.0 uA | met | extracted array | CI |
 | function_typical | at least 512 bits | tt | 512 | met | extracted array | CI |
 | function_corners | at least 512 bits | each | 512 at every corner | met | extracted array | CI |
-| model_access_error | at most 15% | tt | none | not built, pending | | |
-| logic_failures, logic_checks, reset_unknowns | 0 failures, 32 checks, 0 unknowns | tt | none | not built, pending | | |
-| flow_* (setup and hold slack, violations) | at least 0 ns, 0 violations | tt | none | not built, pending | | |
+| model_access_error | at most 15% | tt | @MODEL_ERR@ (model @MODEL_NS@ ns against @TRANS_NS@ ns on transistors) | met | model against extracted array | CI |
+| logic_failures | at most 0 | tt | @LOGIC_FAIL@ | met | RTL and synthesised netlist, with the model | CI |
+| logic_checks | at least 32 | tt | @LOGIC_CHECKS@ | met | RTL and synthesised netlist, with the model | CI |
+| reset_unknowns | at most 0 | tt | @RESET_UNK@ | met | RTL and synthesised netlist | CI |
+| flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | slow Liberty, 1.08 V, 125 C | setup @SS@ ns, hold @HS@ ns | met | routed logic with its parasitics | CI |
+| flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | fast Liberty, 1.32 V, -40 C | setup @SF@ ns, hold @HF@ ns | met | routed logic with its parasitics | CI |
+| flow_violations | at most 0 | | @VIOL@ | met | routed logic | CI |
 | footed_ground (project) | at most 0.25 V | each | 0.084 (tt), 0.159 (ss_cold), 0.093 (ff_hot), 0.161 (sf_cold), 0.079 V (fs_hot) | met | extracted array | CI |
 | retention_readback (project) | at least 96 bits | ff_hot | 96 | met | extracted array | CI |
 | wl_precharge_gap (project), access_timing | above 0 ns | each | 0.544 (tt), 0.801 (ss_cold), 0.430 (ff_hot), 0.629 (sf_cold), 0.729 ns (fs_hot) | met | extracted array | CI |
@@ -57,7 +61,19 @@ Every figure below is from the `signoff run` of each configuration inside `.ci/r
 | sa_offset_mean (project), mean of 50 samples | within 10 mV | tt | 0.77 mV | met | schematic | CI |
 | rbl_development (bitcell_array) | at most 1 ns | tt, ss_cold, ff_hot | 0.233, 0.481, 0.145 ns | met | extracted array | CI |
 
-The largest vref excursion in the function bench was 10.1 mV (tt), 6.8 (ss_cold), 21.6 (ff_hot), 6.8 (sf_cold) and 7.6 mV (fs_hot), in CI. The footed ground at sf, 1.08 V and 125 C, a crossing that no corner covers, is 0.087 V (sim, schematic, doc/crossings.rst). Both planted faults are caught in CI: one latch NMOS of the sense amplifier drawn 1.0 um wide against 1.6 um (tests/faults/latch_pair_width.patch) fails sa_offset_mean, and tie columns drawn only at the array's edges (tests/faults/tie_columns_at_edges.patch) fail the own rule check on LU.b.
+The largest vref excursion in the function bench was 10.1 mV (tt), 6.8 (ss_cold), 21.6 (ff_hot), 6.8 (sf_cold) and 7.6 mV (fs_hot), in CI. The crossings of the specification's ranges that no corner pairs were run once outside CI (doc/crossings.rst).
+
+Five planted faults are caught by `signoff run` in CI, each a slip that a designer could make:
+
+| Fault | Patch in tests/faults/ | Row that fails |
+|---|---|---|
+| One latch NMOS of the sense amplifier drawn 1.0 um wide against 1.6 um | latch_pair_width.patch | sa_offset_mean |
+| Ten sense delay cells in place of four, which moves the model's and the transistors' access time | sense_delay_long.patch | read_access (ss_cold) |
+| Tie columns drawn only at the array's two edges | tie_columns_at_edges.patch | own rule check on LU.b (bitcell_array) |
+| The retention guard taken from ret at the clock edge only | ret_guard_clock_edge.patch | logic_failures |
+| The data-out register left out of the reset | dout_without_reset.patch | reset_unknowns |
+
+The datasheet (doc/datasheet.rst) has the timing diagrams, every row with its run, the error budget of the read margin and the main curves. The real-number model is described in doc/model.rst, the logic's bench in doc/logic_bench.rst and the logic's stock OpenROAD flow in doc/flow.rst.
 
 What is not met or not built is listed, with its reason, in signoff/pending.
 
@@ -106,7 +122,7 @@ The layout fault of the sign-off (tests/faults/tie_columns_at_edges.patch) draws
 
 ## Getting started
 
-The project needs ngspice 45 with the kit's OSDI models and its Icarus shim for d_cosim, Icarus Verilog, Yosys, KLayout, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine. signoff is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with the kit's OSDI models and its Icarus shim for d_cosim, Icarus Verilog, Yosys, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool installed on the machine. signoff is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 The main job, the whole macro writing and reading a checkerboard and its inverse at typical and printing the bits read back:
 
@@ -118,9 +134,9 @@ The tests: the pytest cases, the rule check on the drawn array, then `signoff ru
 
     make test
 
-`make half-step` runs the sensing benches once more at tt with half their time-step bound (doc/half_step.rst).
+`make half-step` runs the sensing benches once more at tt with half their time-step bound (doc/half_step.rst). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst). `make datasheet-plots` reruns the benches behind the datasheet's curves and writes them into doc/ (it needs matplotlib besides the above).
 
-`.ci/run` checks for the tools, builds everything from source, runs `make test`, prints the CPU time of each bench run, signoff/pending and its wall time, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Its run on a clean clone on 2026-12-26 took 3,675 s of wall time on 8 cores (doc/cpu_time.rst).
+`.ci/run` checks for the tools, builds everything from source, runs `make test`, prints the CPU time of each bench run, signoff/pending and its wall time, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Its run on a clean clone on 2026-12-26 took @CI_WALL@ s of wall time on 8 cores (doc/cpu_time.rst).
 
 ## Layout of the repository
 
@@ -128,11 +144,13 @@ The tests: the pytest cases, the rule check on the drawn array, then `signoff ru
 |---|---|
 | cells/ | One subcircuit a file; write_netlists.py types out bitcell_array.spice and the top level |
 | macro/leoretain.spice | Top level, generated |
-| rtl/ | leoretain_ctrl in SystemVerilog, Yosys scripts, netlist writer (whole logic as transistors, or the core in Icarus) |
+| rtl/ | leoretain_ctrl in SystemVerilog, Yosys scripts, netlist writer (whole logic as transistors, or the core in Icarus); rtl/bench/ holds the logic's self-checking bench and reset test |
+| model/ | The real-number model of the analog side and its bench, which measures the model's parameters on the blocks |
+| flow/ | The stock OpenROAD flow on leoretain_ctrl, its constraints and its figures |
 | benches/ | ngspice decks, one per row, and stimulus.py with its generated stimuli |
 | layout/ | KLayout scripts that draw the cells and the array, check LU.b and the wide-metal spaces, and write the array's picture |
-| analysis/butterfly.py | Hold noise margin from the butterfly curves |
+| analysis/ | Hold noise margin from the butterfly curves, and the datasheet's curves |
 | characterization/ | Off-current sweep and LECTOR size sweep (make targets) |
 | signoff/ | Configurations of the macro and of the drawn array, the locked limits and the pending list |
 | tests/ | pytest cases and the planted faults of the sign-off |
-| doc/ | Design review table, off-current table, CPU times, read after write, crossings, design failures |
+| doc/ | Datasheet, design review table, model, logic bench and flow, off-current table, CPU times, read after write, crossings, half-step runs, design failures and attempts |
