@@ -15,6 +15,7 @@ HALF_STEP_BENCHES := function
 HALF_STEP_BENCHES += supply_current
 HALF_STEP_BENCHES += read_access
 HALF_STEP_BENCHES += retention
+HALF_STEP_BENCHES += model
 HALF_STEP_CORNER ?= tt
 
 .PHONY: all logic model netlists stimuli layout rule_check picture function crossings test half-step datasheet-plots signoff characterization clean

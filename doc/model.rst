@@ -134,9 +134,10 @@ After the block runs, the bench writes an Icarus top with the measured
 parameters, writes and reads one word through the model, and reads its
 figures. Last, it runs the read_access deck once on the whole macro with the
 logic as transistors and the extracted array, and prints the model's access
-error against it. That run keeps the deck's own step control (ngspice's
-default bound of 0.1 ns), while the read-path deck bounds the step at 10 ps
-because the latch resolves in tens of picoseconds.
+error against it. That run keeps the deck's own 50 ps step bound, while the
+read-path deck bounds the step at 10 ps because the latch resolves in tens of
+picoseconds. Both bounds scale with step_scale, so ``make half-step`` can run
+the bench with half of each (doc/half_step.rst).
 
 A longer delay line
 -------------------

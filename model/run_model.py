@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import figures  # noqa: E402
+import model_figures as figures  # noqa: E402
 
 ROOT = Path.cwd()
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -7,7 +7,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
-import figures  # noqa: E402
+import model_figures as figures  # noqa: E402
 
 NAMES = ["t_wl_ns", "t_sense_delay_ns", "t_latch_ns", "q_sense_fc"]
 
