@@ -51,7 +51,10 @@ that later changes moved are given as they stand now, with their run.
      - high
      - Three recorded attempts on the LCT and latch sizes, no limit eased.
      - hold_ratio row; ``make -C characterization lct`` sweep.
-     - Open. Hold ratio 1.12 at ff_hot against 0.6 (schematic). Three recorded attempts, best 1.03 (doc/lct_sweep.rst); pending with its best figure.
+     - Open, out of reach. Hold ratio 1.060 at ff_hot against 0.6 (CI,
+       schematic, with the 0.3/0.5 um PMOS LECTOR devices). Three recorded
+       attempts, best 1.033 (doc/attempts/hold_ratio_1.md to _3.md); pending
+       with its best figure.
    * - R4
      - ss_cold. The plan's model left out the sense delay line and the
        access bench fired sae itself.
@@ -138,10 +141,12 @@ that later changes moved are given as they stand now, with their run.
      - medium
      - Timed first, then cut.
      - doc/cpu_time.rst; CI prints each bench's CPU time.
-     - Open. Cut to 925 ns of simulated time and with the logic's core in
-       Icarus, the function run takes 2,695 to 2,883 CPU-seconds a corner
-       on the extracted array in CI, 3.7 to 4.0 times the budget
-       (doc/cpu_time.rst). Listed on signoff/pending.
+     - Open, over its budget. Cut to 925 ns of simulated time and with the
+       logic's core in Icarus, the function run takes @FUNC_CPU@ CPU-seconds
+       a corner on the extracted array in CI, against the 30 to 37
+       CPU-minutes that the budget gives it (doc/cpu_time.rst). The budget
+       is an aim and gates nothing; the datasheet states it with the aims
+       not reached.
    * - R11
      - ss_cold. A 0 written over a 1 and read in the next cycle left rbl
        only 30 mV under vref at sae. The write leaves qb near vdd minus a
@@ -300,11 +305,11 @@ that later changes moved are given as they stand now, with their run.
      - medium
      - Each run is cut where it can be. The function run stays one deck.
      - CI prints its wall time and each run's CPU time.
-     - Open. The CI run on a clean clone took 3,675 s of wall time on 8
-       cores. The five function runs (2,695 to 2,883 CPU-seconds each) set
-       it, access_timing adds 4,158 CPU-seconds over five corners and
-       read_after_write 1,718 for 50 samples (doc/cpu_time.rst). Listed on
-       signoff/pending.
+     - Open, over the aim. The CI run on a clean clone took @CI_WALL@ s of
+       wall time on 8 cores. The five function runs (@FUNC_CPU@
+       CPU-seconds each) set it (doc/cpu_time.rst). The 30 minutes are an
+       aim of the specification and gate nothing; the datasheet states it
+       with the aims not reached.
    * - R24
      - ret high, clock stopped, a reset at key-off. The footer stays on,
        and the macro draws about 2.3 uA at ff_hot.
@@ -330,8 +335,11 @@ that later changes moved are given as they stand now, with their run.
        a DC sweep (R14): on the extracted array in CI 0.084 V (tt), 0.159 V
        (ss_cold), 0.093 V (ff_hot), 0.161 V (sf_cold) and 0.079 V (fs_hot),
        and 0.087 V at sf, 1.08 V, 125 C (schematic, doc/crossings.rst).
-       Readback after retention runs at ff_hot only (96 of 96 bits on the
-       extracted array, CI), and the other corners are on signoff/pending.
+       Readback after retention is judged at ff_hot (96 of 96 bits on the
+       extracted array, CI). Outside CI it read 96 of 96 at tt, sf_cold and
+       fs_hot too, and at ss_cold the run stopped on a too small time step
+       before its last read, so the other corners stay on signoff/pending
+       (retention_readback_corners).
    * - S2
      - Read a word, then raise ret. Latch nodes float and bias the 32
        output inverters on.

@@ -169,3 +169,42 @@ step_scale=1,0.5`` on the extracted array.
 
 No bit and no figure changed. The deck with its old 10 ns bound gave the
 same 96 bits and 0.797241 uA in CI, and its analysis took 320 s there.
+
+model
+-----
+
+The model bench bounds the step of its read-path deck at 10 ps and keeps the
+read_access deck's 50 ps for its transistor access, both scaled by
+step_scale. Both runs below are ``signoff sim signoff/leoretain.toml model
+--corner tt --at step_scale=1,0.5``, with the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Normal bounds
+     - Half bounds
+   * - T_SENSE_DELAY_NS (read-path deck)
+     - 1.4185 ns
+     - 1.4176 ns
+   * - T_LATCH_NS (read-path deck)
+     - 0.69435 ns
+     - 0.69416 ns
+   * - T_WL_NS (read-path deck)
+     - 0.3525 ns
+     - 0.35248 ns
+   * - model_access_ns
+     - 2.1129 ns
+     - 2.1118 ns
+   * - transistor_access_ns
+     - 2.1687 ns
+     - 2.1278 ns
+   * - access_error_pct
+     - 2.574%
+     - 0.754%
+
+The block parameters moved by less than 0.1%. The transistor access moved by
+41 ps (1.9%), and the model's error with it, from 2.57% to 0.75%, both far
+under the 15% of the row. The whole-macro access moves with its step at tt
+by about as much as read_access does at ss_cold (25 ps), because sae's own
+crossing moves with the step.

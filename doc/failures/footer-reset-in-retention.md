@@ -4,4 +4,4 @@ In the first cut a reset pulse with ret high and the clock stopped turned the fo
 
 Cause: the footer condition held the footer on while the logic was in reset, and reset is released through the two-flop synchroniser, which needs clock edges that never come in retention.
 
-Fix: the footer condition no longer looks at reset. It is `~ret | clk | active | replica_up`, and active is held low in reset, so the footer follows ret during reset. The same Icarus sequence on the new RTL kept foot low through the reset pulse and after it, and raised it when ret fell. The sequence joins the logic bench, which is not built yet (signoff/pending).
+Fix: the footer condition no longer looks at reset. It is `~ret | clk | active | replica_up`, and active is held low in reset, so the footer follows ret during reset. The same Icarus sequence on the new RTL kept foot low through the reset pulse and after it, and raised it when ret fell. The sequence is now part of the logic bench (rtl/bench/ctrl_bench.sv, doc/logic_bench.rst), on the RTL and on the synthesised netlist.

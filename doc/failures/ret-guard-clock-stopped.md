@@ -4,4 +4,4 @@ The first cut of leoretain_ctrl took the first access after retention at the fir
 
 Cause: the guard was a register that sampled ret at rising edges (ret_q). With the clock stopped it still held the 0 taken before ret rose, so nothing blocked the first edge. ret also reached the D input of the start toggle without a register.
 
-Fix: the guard is now ret_released in leoretain_ctrl_core. ret clears it asynchronously, and the first rising edge after ret has fallen sets it, so the access offered at that edge is refused and the next one is taken. The kit's flip-flops in the synthesis set have an asynchronous reset and no set, so the register holds the guard's complement and ret drives its reset. The same Icarus sequence on the new RTL refused the write at the first edge and took it at the second. The sequence joins the logic bench, which is not built yet (signoff/pending).
+Fix: the guard is now ret_released in leoretain_ctrl_core. ret clears it asynchronously, and the first rising edge after ret has fallen sets it, so the access offered at that edge is refused and the next one is taken. The kit's flip-flops in the synthesis set have an asynchronous reset and no set, so the register holds the guard's complement and ret drives its reset. The same Icarus sequence on the new RTL refused the write at the first edge and took it at the second. The sequence is now part of the logic bench (rtl/bench/ctrl_bench.sv, doc/logic_bench.rst), on the RTL and on the synthesised netlist, and the planted fault tests/faults/ret_guard_clock_edge.patch, which takes ret at the clock edge only, fails it.
