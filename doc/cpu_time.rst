@@ -103,8 +103,9 @@ thread each):
      - 140 ns
      - 247 s
 
-In the CI run of 2026-12-26 on a clean clone, on the extracted array, the
-benches took (ngspice's total analysis time, as CI prints it):
+In the CI run of 2026-12-26 on a clean clone (the run that the datasheet
+cites), on the extracted array, the benches took (ngspice's total analysis
+time, as CI prints it, and for the model bench the sum over its decks):
 
 .. list-table::
    :header-rows: 1
@@ -115,45 +116,66 @@ benches took (ngspice's total analysis time, as CI prints it):
      - Longest run
    * - function
      - 5
-     - 14,020 s
-     - 2,883 s (ff_hot)
+     - 14,788 s
+     - 3,050 s (tt)
    * - access_timing
      - 5
-     - 4,158 s
-     - 886 s
+     - 4,359 s
+     - 915 s
    * - read_after_write
      - 50
-     - 1,718 s
+     - 1,900 s
      - 46 s
    * - supply_current
      - 1
-     - 804 s
-     - 804 s
-   * - footed_ground, retention, read_access
-     - 5, 1, 1
-     - 399, 320, 274 s
-     -
+     - 959 s
+     - 959 s
+   * - model (block decks and one transistor access)
+     - 1
+     - 746 s
+     - 466 s (the transistor access)
+   * - read_access (50 ps bound)
+     - 1
+     - 624 s
+     - 624 s
+   * - retention (50 ps bound through each read)
+     - 1
+     - 473 s
+     - 473 s
+   * - footed_ground
+     - 5
+     - 413 s
+     - 98 s
    * - hold_snm, sa_offset, hold_ratio
      - 250, 50, 1
-     - 15, 156, 4 s
+     - 28, 239, 6 s
      -
    * - array_read (bitcell_array)
      - 3
-     - 307 s
-     - 116 s
+     - 373 s
+     - 142 s
 
-CI took 3,675 s of wall time, against the 40 minutes aimed at. The five
-function runs start together and each takes about 47 minutes of wall time, so
-they set it; the planted faults run after them.
+The logic bench (Icarus, four runs) and the flow (OpenROAD on two cores)
+took about 1 s and 56 s of wall time. The five planted faults of the macro
+took 816 s of wall time after the rows.
 
-The function run is over the 12 CPU-minute budget by 3.7 to 4.0 times on the extracted array. Its
-time per simulated nanosecond, about 2 s, is set by the Newton iterations at
-each clock edge, so a still faster clock would cut it only in proportion to
-the cycles, and the bench cannot lose cycles without losing words of the
-checkerboard. The next cuts are fewer flip-flops switching in the logic at
-each edge and a behavioural stand-in for the logic in this bench alone; both
-wait for the logic bench. CI runs the function bench in the background while
-the other benches run.
+CI took 4,690 s of wall time on 8 cores, against the 30 minutes that the
+specification aims at and the 40 minutes of the budget. The five function
+runs start together and each takes about 50 minutes of wall time, so they
+set it, and the faults run after them. Part of the rise from the 3,675 s of
+the run before came from other runs of ours on the same machine during the
+first half hour (the crossings and the retention attempts), and part from
+the bounds on read_access, retention and the model's transistor access.
+
+The slowest function run, 3,050 CPU-seconds, is over the 37 CPU-minutes that
+the budget gives it by 1.4 times, and the model bench, 746 CPU-seconds, over
+its 10 CPU-minutes by 1.2 times. Both are aims and gate nothing. The
+function run's time per simulated nanosecond, about 3 s, is set by the
+Newton iterations at each clock edge, so a still faster clock would cut it
+only in proportion to the cycles, and the bench cannot lose cycles without
+losing words of the checkerboard. The next cut is fewer flip-flops switching
+in the logic at each edge. CI runs the function bench in the background
+while the other benches run.
 
 A tighter time step would make the bench more exact and slower. The sense
 latch decides within one time step of about 0.26 ns at the default trtol, and

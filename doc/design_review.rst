@@ -142,7 +142,7 @@ that later changes moved are given as they stand now, with their run.
      - Timed first, then cut.
      - doc/cpu_time.rst; CI prints each bench's CPU time.
      - Open, over its budget. Cut to 925 ns of simulated time and with the
-       logic's core in Icarus, the function run takes @FUNC_CPU@ CPU-seconds
+       logic's core in Icarus, the function run takes 2,792 to 3,050 CPU-seconds
        a corner on the extracted array in CI, against the 30 to 37
        CPU-minutes that the budget gives it (doc/cpu_time.rst). The budget
        is an aim and gates nothing; the datasheet states it with the aims
@@ -305,8 +305,8 @@ that later changes moved are given as they stand now, with their run.
      - medium
      - Each run is cut where it can be. The function run stays one deck.
      - CI prints its wall time and each run's CPU time.
-     - Open, over the aim. The CI run on a clean clone took @CI_WALL@ s of
-       wall time on 8 cores. The five function runs (@FUNC_CPU@
+     - Open, over the aim. The CI run on a clean clone took 4,690 s of
+       wall time on 8 cores. The five function runs (2,792 to 3,050
        CPU-seconds each) set it (doc/cpu_time.rst). The 30 minutes are an
        aim of the specification and gate nothing; the datasheet states it
        with the aims not reached.

@@ -154,8 +154,8 @@ the extracted array).
 Results at tt
 -------------
 
-These figures come from ``signoff sim signoff/leoretain.toml model --corner tt``
-(1.2 V, 27 C). The array is the extracted layout, the other blocks are
+These figures come from the model bench in the CI run of 2026-12-26
+(``signoff run`` inside ``.ci/run`` on a clean clone, 1.2 V, 27 C). The array is the extracted layout, the other blocks are
 schematics, and the energy and retention figures are the model's.
 
 .. list-table::
@@ -180,10 +180,10 @@ schematics, and the energy and retention figures are the model's.
      - 2.113 ns
      - model
    * - transistor_access_ns
-     - 2.223 ns
+     - 2.169 ns
      - whole macro, extracted array
    * - access_error_pct
-     - 4.96 %
+     - 2.57 %
      - model against extracted array (limit 15%)
    * - read_energy_pj
      - 1.426 pJ
@@ -195,10 +195,13 @@ schematics, and the energy and retention figures are the model's.
      - 0.0077 uA
      - model, array at its settled 0.084 V
 
-The model is early by 110 ps. Most of it is the sense delay (1.419 against
-1.486 ns in the whole macro) and the latch (0.694 against 0.737 ns), which
-the block decks measure with ideal inputs and a quiet supply.
+The model is early by 56 ps. Most of it is the sense delay (1.419 against
+1.461 ns in the whole macro), which the read-path deck measures with ideal
+inputs and a quiet supply. Before the read_access deck bounded its step at
+50 ps, the transistor access was 2.223 ns and the error 4.96%.
 
-The bench took about 560 CPU-seconds at tt: 306 s for the transistor access,
-154 s for the read-path deck, 54 s for the array's leakage sweeps and 39 s
-for the capacitance ramps.
+The bench took about 746 CPU-seconds at tt in CI: 466 s for the transistor
+access with its 50 ps bound, 181 s for the read-path deck, 54 s for the
+array's leakage sweeps and 42 s for the capacitance ramps. That is over the
+10 CPU-minutes that the budget gives the model, logic and flow benches
+together, an aim that gates nothing (doc/cpu_time.rst).

@@ -39,19 +39,19 @@ Every figure below is from the `signoff run` of each configuration inside `.ci/r
 | retention_current_stretch | at most 0.7 uA | ff_hot | 0.797 uA | missed (stretch) | extracted array | CI |
 | hold_ratio | at most 0.6 | ff_hot | 1.060 | not met, out of reach with three recorded attempts, best 1.033 (doc/attempts/hold_ratio_1.md to _3.md) | schematic | CI |
 | hold_ratio_stretch | at most 0.3 | ff_hot | 1.060 | missed (stretch) | schematic | CI |
-| read_access | at most 5 ns | ss_cold | @READ_ACCESS@ ns | met | extracted array | CI |
+| read_access | at most 5 ns | ss_cold | 2.863 ns | met | extracted array | CI |
 | hold_snm, worst of 50 samples at 1.08 V | at least 80 mV | each | 165.0 (tt), 150.4 (ss_cold), 127.5 (ff_hot), 130.9 (sf_cold), 207.0 mV (fs_hot) | met | schematic | CI |
 | sa_offset, sigma of 50 samples | at most 15 mV | tt | 7.35 mV | met | schematic | CI |
 | supply_current | at most 250 uA | tt | 43.0 uA | met | extracted array | CI |
 | function_typical | at least 512 bits | tt | 512 | met | extracted array | CI |
 | function_corners | at least 512 bits | each | 512 at every corner | met | extracted array | CI |
-| model_access_error | at most 15% | tt | @MODEL_ERR@ (model @MODEL_NS@ ns against @TRANS_NS@ ns on transistors) | met | model against extracted array | CI |
-| logic_failures | at most 0 | tt | @LOGIC_FAIL@ | met | RTL and synthesised netlist, with the model | CI |
-| logic_checks | at least 32 | tt | @LOGIC_CHECKS@ | met | RTL and synthesised netlist, with the model | CI |
-| reset_unknowns | at most 0 | tt | @RESET_UNK@ | met | RTL and synthesised netlist | CI |
-| flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | slow Liberty, 1.08 V, 125 C | setup @SS@ ns, hold @HS@ ns | met | routed logic with its parasitics | CI |
-| flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | fast Liberty, 1.32 V, -40 C | setup @SF@ ns, hold @HF@ ns | met | routed logic with its parasitics | CI |
-| flow_violations | at most 0 | | @VIOL@ | met | routed logic | CI |
+| model_access_error | at most 15% | tt | 2.57% (model 2.113 ns against 2.169 ns on transistors) | met | model against extracted array | CI |
+| logic_failures | at most 0 | tt | 0 | met | RTL and synthesised netlist, with the model | CI |
+| logic_checks | at least 32 | tt | 3752 | met | RTL and synthesised netlist, with the model | CI |
+| reset_unknowns | at most 0 | tt | 0 | met | RTL and synthesised netlist | CI |
+| flow_setup_slack_slow, flow_hold_slack_slow | at least 0 ns | slow Liberty, 1.08 V, 125 C | setup 0.275 ns, hold 0.269 ns | met | routed logic with its parasitics | CI |
+| flow_setup_slack_fast, flow_hold_slack_fast | at least 0 ns | fast Liberty, 1.32 V, -40 C | setup 1.075 ns, hold 0.088 ns | met | routed logic with its parasitics | CI |
+| flow_violations | at most 0 | | 0 | met | routed logic | CI |
 | footed_ground (project) | at most 0.25 V | each | 0.084 (tt), 0.159 (ss_cold), 0.093 (ff_hot), 0.161 (sf_cold), 0.079 V (fs_hot) | met | extracted array | CI |
 | retention_readback (project) | at least 96 bits | ff_hot | 96 | met | extracted array | CI |
 | wl_precharge_gap (project), access_timing | above 0 ns | each | 0.544 (tt), 0.801 (ss_cold), 0.430 (ff_hot), 0.629 (sf_cold), 0.729 ns (fs_hot) | met | extracted array | CI |
@@ -128,7 +128,7 @@ The main job, the whole macro writing and reading a checkerboard and its inverse
 
     make function
 
-This builds the netlists, the stimuli and the Icarus image of the logic's core, then runs the function bench through `signoff sim` at tt with the kit's own models. It prints bits_correct, single_bits_correct and vref_excursion_mv, and takes about 47 CPU-minutes (2,845 s in CI). In this bench and in supply_current, the registers and gates of leoretain_ctrl_core run in Icarus through ngspice's d_cosim, and every kit cell between the core and the analog blocks stays transistors. With the whole logic as transistors, the kit's PSP103 stops these long transients on a too small time step (doc/failures/psp103-newton-runaway.md).
+This builds the netlists, the stimuli and the Icarus image of the logic's core, then runs the function bench through `signoff sim` at tt with the kit's own models. It prints bits_correct, single_bits_correct and vref_excursion_mv, and takes about 50 CPU-minutes (3,050 s in CI). In this bench and in supply_current, the registers and gates of leoretain_ctrl_core run in Icarus through ngspice's d_cosim, and every kit cell between the core and the analog blocks stays transistors. With the whole logic as transistors, the kit's PSP103 stops these long transients on a too small time step (doc/failures/psp103-newton-runaway.md).
 
 The tests: the pytest cases, the rule check on the drawn array, then `signoff run` on every configuration in signoff/ (the drawn cells and array, then the macro over every corner):
 
@@ -136,7 +136,7 @@ The tests: the pytest cases, the rule check on the drawn array, then `signoff ru
 
 `make half-step` runs the sensing benches once more at tt with half their time-step bound (doc/half_step.rst). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst). `make datasheet-plots` reruns the benches behind the datasheet's curves and writes them into doc/ (it needs matplotlib besides the above).
 
-`.ci/run` checks for the tools, builds everything from source, runs `make test`, prints the CPU time of each bench run, signoff/pending and its wall time, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Its run on a clean clone on 2026-12-26 took @CI_WALL@ s of wall time on 8 cores (doc/cpu_time.rst).
+`.ci/run` checks for the tools, builds everything from source, runs `make test`, prints the CPU time of each bench run, signoff/pending and its wall time, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. Its run on a clean clone on 2026-12-26 took 4,690 s of wall time on 8 cores (doc/cpu_time.rst).
 
 ## Layout of the repository
 
