@@ -121,7 +121,9 @@ Results
 Every figure below comes from one of these runs. "CI" is ``.ci/run`` on a
 clean clone of main (commit 30d5b3e) with an empty HOME on 2026-12-26, in
 which each configuration is run whole by ``signoff run``; it passed in
-4,690 s. "sim" is ``signoff sim
+4,690 s. ``signoff run signoff/leoretain.toml --release`` on the same commit
+gave SIGNOFF OPEN with the same figures and hold_ratio as its only open item
+(doc/release_run.rst). "sim" is ``signoff sim
 signoff/leoretain.toml BENCH --corner CORNER`` on the same design the same
 day. The source column says which netlist was simulated: "extracted array"
 means the array that the sign-off extracts from the drawn layout

@@ -73,7 +73,7 @@ Five planted faults are caught by `signoff run` in CI, each a slip that a design
 | The retention guard taken from ret at the clock edge only | ret_guard_clock_edge.patch | logic_failures |
 | The data-out register left out of the reset | dout_without_reset.patch | reset_unknowns |
 
-The datasheet (doc/datasheet.rst) has the timing diagrams, every row with its run, the error budget of the read margin and the main curves. The real-number model is described in doc/model.rst, the logic's bench in doc/logic_bench.rst and the logic's stock OpenROAD flow in doc/flow.rst.
+`signoff run signoff/leoretain.toml --release` on the commit that CI passed gave SIGNOFF OPEN, with the same figures and hold_ratio as its only open item (doc/release_run.rst). The datasheet (doc/datasheet.rst) has the timing diagrams, every row with its run, the error budget of the read margin and the main curves. The real-number model is described in doc/model.rst, the logic's bench in doc/logic_bench.rst and the logic's stock OpenROAD flow in doc/flow.rst.
 
 What is not met or not built is listed, with its reason, in signoff/pending. The aims past the limits that are not reached (the two stretch rows, the 150 mV hold margin, the CI and CPU time budgets) are stated in the datasheet's section on rows not met.
 
