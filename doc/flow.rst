@@ -10,7 +10,7 @@ the SPICE view from rtl/synth.tcl.
 
 ``flow/run.sh [FOLDER]`` runs the flow in FOLDER (the bench's run folder under
 signoff, build/flow by hand), never in ``$FLOW_HOME``. It then times the
-finished block in one openroad session per corner (flow/slack.tcl), each with
+finished block in one openroad run per corner (flow/slack.tcl), each with
 only that corner's Liberty, the extracted SPEF and flow/constraint.sdc, and
 flow/figures.py prints the figures. The ``flow`` bench in
 signoff/leoretain.toml runs the script. A whole run takes about 70 s on two

@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 
@@ -17,6 +16,32 @@ sys.path.insert(0, os.path.join(ROOT, "flow"))
 import figures  # noqa: E402
 
 
+# One net of no capacitance, so the tiny block times on its cells alone. The
+# file is written at run time because the project commits no extraction files.
+NO_PARASITICS = """*SPEF "IEEE 1481-1998"
+*DESIGN "leoretain_ctrl"
+*DATE "0"
+*VENDOR "none"
+*PROGRAM "none"
+*VERSION "0"
+*DESIGN_FLOW "NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET clk_n 0
+*CONN
+*I u_clk_inv:Y O
+*I end_toggle:CLK I
+*I dout_reg:CLK I
+*END
+"""
+
+
 def openroad(script, environment):
     merged = dict(os.environ, FLOW_HOME=FLOW_HOME, **environment)
     return subprocess.run(["openroad", "-no_init", "-threads", "1", "-exit", script],
@@ -29,7 +54,7 @@ def results(tmp_path):
                      {"TINY_NETLIST": os.path.join(CASES, "tiny.v"),
                       "TINY_ODB": str(tmp_path / "6_final.odb")})
     assert built.returncode == 0, built.stdout + built.stderr
-    shutil.copy(os.path.join(CASES, "tiny.spef"), tmp_path / "6_final.spef")
+    (tmp_path / "6_final.spef").write_text(NO_PARASITICS)
     return tmp_path
 
 

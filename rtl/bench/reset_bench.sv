@@ -108,25 +108,22 @@ module reset_bench;
     // unknown output bits after release, on every change and on a fine grid
     initial unknown_seen[index] = '0;
 
+    task automatic mark_unknowns();
+      if (released) begin
+        outputs = {dout, pre_b, wen, wd, wdb, samp, sae, foot, wen_row, ren_row, rep_wen, rep_ren};
+        for (int bit_index = 0; bit_index < 87; bit_index++)
+          if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
+            unknown_seen[index][bit_index] = 1'b1;
+      end
+    endtask
+
     always @(dout, pre_b, wen, wd, wdb, samp, sae, foot, wen_row, ren_row, rep_wen, rep_ren,
              released) begin
       #1;
-      if (released) begin
-        outputs = {dout, pre_b, wen, wd, wdb, samp, sae, foot, wen_row, ren_row, rep_wen, rep_ren};
-        for (int bit_index = 0; bit_index < 87; bit_index++)
-          if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
-            unknown_seen[index][bit_index] = 1'b1;
-      end
+      mark_unknowns();
     end
 
-    always #SampleStep begin
-      if (released) begin
-        outputs = {dout, pre_b, wen, wd, wdb, samp, sae, foot, wen_row, ren_row, rep_wen, rep_ren};
-        for (int bit_index = 0; bit_index < 87; bit_index++)
-          if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
-            unknown_seen[index][bit_index] = 1'b1;
-      end
-    end
+    always #SampleStep mark_unknowns();
   end
 
   int          unknown_bits;

@@ -61,7 +61,7 @@ Every figure below is from the `signoff run` of each configuration inside `.ci/r
 | sa_offset_mean (project), mean of 50 samples | within 10 mV | tt | 0.77 mV | met | schematic | CI |
 | rbl_development (bitcell_array) | at most 1 ns | tt, ss_cold, ff_hot | 0.233, 0.481, 0.145 ns | met | extracted array | CI |
 
-The largest vref excursion in the function bench was 10.1 mV (tt), 6.8 (ss_cold), 21.6 (ff_hot), 6.8 (sf_cold) and 7.6 mV (fs_hot), in CI. The crossings of the specification's ranges that no corner pairs were run once outside CI (doc/crossings.rst).
+The largest vref excursion in the function bench was 10.1 mV (tt), 6.8 (ss_cold), 21.6 (ff_hot), 6.8 (sf_cold) and 7.6 mV (fs_hot), on the extracted array in CI. The crossings of the specification's ranges that no corner pairs were run once outside CI (doc/crossings.rst).
 
 Five planted faults are caught by `signoff run` in CI, each a slip that a designer could make:
 
